@@ -1,0 +1,107 @@
+* Ortal enable dropped mid-sequence with the clock stopped, then a clean wake-up
+.include $ROOT/spice/ortal_rx.spice
+.include $ROOT/tb/sequencer_harness.spice
+
+* SUPPLIES
+vbias_dut vdd_bias_dut 0 {vdd}
+vlna_dut vdd_lna_dut 0 {vdd}
+vmix_dut vdd_mix_dut 0 {vdd}
+vlo_dut vdd_lo_dut 0 {vdd}
+vbias_ref vdd_bias_ref 0 {vdd}
+vlna_ref vdd_lna_ref 0 {vdd}
+vmix_ref vdd_mix_ref 0 {vdd}
+vlo_ref vdd_lo_ref 0 {vdd}
+vlogic vdd_logic 0 {vdd}
+.csparam supply_level={vdd}
+
+* ENABLE AND CLOCK
+* Clock rising edges fall at 10.1 ns + k 31.25 ns. ENABLE first rises at
+* 300 ns, so rx_en rises at 1072.6 ns and ready would at 1135.1 ns; ENABLE
+* falls at 1114 ns in between, with every block on and the switch closed.
+* The clock stops at that fall and restarts in its low phase at 2880 ns,
+* before ENABLE rises again at 3 us.
+.param t_first_rise=300n t_drop=1114n t_clock_restart=2880n t_second_rise=3000n
+.csparam t_drop_value={t_drop}
+.csparam t_second_value={t_second_rise}
+vclk_free clk_free 0 pulse(0 {vdd} 10n 200p 200p {15.625n-200p} 31.25n)
+vclk_gate clk_gate 0 pwl(0 1 {t_drop} 1 {t_drop+200p} 0 {t_clock_restart} 0 {t_clock_restart+200p} 1)
+bclk clk_source 0 v=v(clk_free)*v(clk_gate)
+rclk clk_source clk 50
+vreset reset_source 0 {vdd}
+rreset reset_source rst_n 50
+venable enable_source 0 pwl(0 0 {t_first_rise} 0 {t_first_rise+200p} {vdd} {t_drop} {vdd} {t_drop+200p} 0
++ {t_second_rise} 0 {t_second_rise+200p} {vdd})
+renable enable_source enable 50
+
+xsequencer clk rst_n enable en_bias fast_charge en_lna en_mix en_lo rx_en ready vdd_logic 0 sequencer_harness
+
+* CIRCUIT UNDER TEST
+rant_dut ant_dut 0 50
+rtx_dut tx_dut 0 50
+rlop_dut lo_inp_dut 0 50
+rlon_dut lo_inn_dut 0 50
+xdut ant_dut tx_dut lo_inp_dut lo_inn_dut ifp_dut ifn_dut rx_en 0 en_bias fast_charge en_lna en_mix en_lo
++ vdd_bias_dut vdd_lna_dut vdd_mix_dut vdd_lo_dut 0 ortal_rx
+cifp_dut ifp_dut 0 1p
+cifn_dut ifn_dut 0 1p
+
+* OPERATING-POINT COPY
+rant_ref ant_ref 0 50
+rtx_ref tx_ref 0 50
+rlop_ref lo_inp_ref 0 50
+rlon_ref lo_inn_ref 0 50
+xref ant_ref tx_ref lo_inp_ref lo_inn_ref ifp_ref ifn_ref vdd_logic 0 vdd_logic 0 vdd_logic vdd_logic vdd_logic
++ vdd_bias_ref vdd_lna_ref vdd_mix_ref vdd_lo_ref 0 ortal_rx
+cifp_ref ifp_ref 0 1p
+cifn_ref ifn_ref 0 1p
+
+.control
+set num_threads=1
+save v(ready) v(rx_en) v(xdut.xswitch.gate_rx) i(vbias_dut) i(vlna_dut) i(vmix_dut) i(vlo_dut) i(vbias_ref) i(vlna_ref) i(vmix_ref) i(vlo_ref)
+tran 0.2n 5.5u 0 1n
+
+let dut_bias = -i(vbias_dut)
+let dut_lna = -i(vlna_dut)
+let dut_mix = -i(vmix_dut)
+let dut_lo = -i(vlo_dut)
+let ref_bias = -i(vbias_ref)
+let ref_lna = -i(vlna_ref)
+let ref_mix = -i(vmix_ref)
+let ref_lo = -i(vlo_ref)
+let logic_threshold = 0.5 * supply_level
+
+* STATE AT THE DROP
+* Every block must be drawing at least half its operating current, the
+* switch closed and ready still low, or the abort tests less than it claims.
+meas tran bias_at_drop find dut_bias at=t_drop_value
+meas tran lna_at_drop find dut_lna at=t_drop_value
+meas tran mix_at_drop find dut_mix at=t_drop_value
+meas tran lo_at_drop find dut_lo at=t_drop_value
+meas tran rx_at_drop find v(rx_en) at=t_drop_value
+meas tran ready_at_drop find v(ready) at=t_drop_value
+meas tran bias_op find ref_bias at=t_drop_value
+meas tran lna_op find ref_lna at=t_drop_value
+meas tran mix_op find ref_mix at=t_drop_value
+meas tran lo_op find ref_lo at=t_drop_value
+let all_on = (bias_at_drop gt 0.5 * bias_op) and (lna_at_drop gt 0.5 * lna_op) and (mix_at_drop gt 0.5 * mix_op) and (lo_at_drop gt 0.5 * lo_op)
+let mid_sequence = (rx_at_drop gt logic_threshold) and (ready_at_drop lt logic_threshold)
+
+* SLEEP AFTER THE ABORT
+let abort_total = dut_bias + dut_lna + dut_mix + dut_lo
+meas tran abort_average avg abort_total from=2.0u to=2.8u
+meas tran switch_gate_after max v(xdut.xswitch.gate_rx) from=2.0u to=2.8u
+let switch_open = switch_gate_after lt 0.1 * supply_level
+if all_on and mid_sequence and switch_open
+  let abort_sleep_ua = abort_average * 1e6
+  echo "abort_sleep_ua = $&abort_sleep_ua"
+else
+  echo "no abort_sleep_ua: the drop did not find every block on and ready low, or the switch stayed closed"
+end
+
+* SECOND WAKE-UP
+let ready_node = v(ready)
+let t_enable = t_second_value
+set wake_figure = rewake_us
+.endc
+.include $ROOT/tb/measure/settle.spice
+.end
