@@ -25,6 +25,11 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
 	@! grep -qi 'missing\|error' $@ || { echo "xschem netlist $@ has errors"; rm -f $@; exit 1; }
 
+# SCHEMATICS
+.PHONY: schematics
+schematics:
+	for cell in $(CELLS); do tclsh xschem/$$cell.tcl || exit 1; done
+
 # SEQUENCER LIBRARY FOR D_COSIM
 # vlnggen names its library after the first argument ending in .v, and with
 # SystemVerilog sources alone it writes a hidden file named .so.

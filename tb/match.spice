@@ -1,31 +1,29 @@
-ortal switch and LNA input match
+Ortal switch and LNA input match
+.include $ROOT/spice/ortal_rx.spice
 
-* SUPPLY AND CONTROLS
+* SUPPLIES AND CONTROLS
+* The whole front end is enabled, so the LNA is biased by the bias block and
+* loaded by the mixer, with the LO held static.
 vsupply vdd 0 {vdd}
-vreceive rx_en 0 {vdd}
-vtransmit tx_en 0 0
-venable en 0 {vdd}
-
-* bias block stand-in
-ibias ibias 0 dc 20u
+venable enable 0 {vdd}
 
 * ANTENNA PORT
 vport source 0 dc 0 ac 1
 rsource source ant 50
 rtransmit tx 0 50
+rlop lo_inp 0 50
+rlon lo_inn 0 50
 
-x1 ant rx tx rx_en tx_en 0 ortal_trsw
-x2 rx out en ibias vdd 0 ortal_lna
-
-* mixer input load
-cmixer out 0 200f
+xdut ant tx lo_inp lo_inn ifp ifn enable 0 enable 0 enable enable enable vdd vdd vdd vdd 0 ortal_rx
+cifp ifp 0 1p
+cifn ifn 0 1p
 
 .control
 set num_threads=1
 
 * M1 HEADROOM
 op
-let m1_margin_v = @n.x2.xm1.nsg13_lv_nmos[vds] - @n.x2.xm1.nsg13_lv_nmos[vdss]
+let m1_margin_v = @n.xdut.xlna.xm1.nsg13_lv_nmos[vds] - @n.xdut.xlna.xm1.nsg13_lv_nmos[vdss]
 echo "m1_margin_v = $&m1_margin_v"
 
 * S11 OVER THE BAND

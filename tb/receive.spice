@@ -62,9 +62,7 @@ echo "headroom_margin_v = $&headroom"
 
 * ONE IF PERIOD FROM THE OPERATING POINT
 tran 4p 500n 0 4p
-.endc
 .include $ROOT/tb/measure/ifbin.spice
-.control
 meas tran bias_supply avg vbias#branch from=0 to=500n
 meas tran lna_supply avg vlna#branch from=0 to=500n
 meas tran mix_supply avg vmix#branch from=0 to=500n

@@ -1,4 +1,4 @@
-v {xschem version=3.4.6 file_version=1.2}
+v {xschem version=3.4.7 file_version=1.2}
 G {}
 K {type=subcircuit
 format="@name @pinlist @symname"
@@ -12,22 +12,22 @@ L 4 -80 60 80 60 {}
 L 4 -80 -60 -80 60 {}
 L 4 80 -60 80 60 {}
 B 5 -102.5 -42.5 -97.5 -37.5 {name=IN dir=in}
-L 7 -100 -40 -80 -40 {}
+L 4 -100 -40 -80 -40 {}
 T {IN} -75 -46 0 0 0.2 0.2 {}
 B 5 97.5 -42.5 102.5 -37.5 {name=OUT dir=out}
-L 7 100 -40 80 -40 {}
+L 4 80 -40 100 -40 {}
 T {OUT} 75 -46 0 1 0.2 0.2 {}
 B 5 -102.5 -22.5 -97.5 -17.5 {name=EN dir=in}
-L 7 -100 -20 -80 -20 {}
+L 4 -100 -20 -80 -20 {}
 T {EN} -75 -26 0 0 0.2 0.2 {}
 B 5 -102.5 -2.5 -97.5 2.5 {name=IBIAS dir=inout}
-L 7 -100 0 -80 0 {}
+L 4 -100 0 -80 0 {}
 T {IBIAS} -75 -6 0 0 0.2 0.2 {}
 B 5 -102.5 17.5 -97.5 22.5 {name=VDD dir=inout}
-L 7 -100 20 -80 20 {}
+L 4 -100 20 -80 20 {}
 T {VDD} -75 14 0 0 0.2 0.2 {}
 B 5 -102.5 37.5 -97.5 42.5 {name=VSS dir=inout}
-L 7 -100 40 -80 40 {}
+L 4 -100 40 -80 40 {}
 T {VSS} -75 34 0 0 0.2 0.2 {}
 T {@symname} -40 -85 0 0 0.25 0.25 {}
 T {@name} -40 65 0 0 0.2 0.2 {}

@@ -1,4 +1,4 @@
-v {xschem version=3.4.4 file_version=1.2}
+v {xschem version=3.4.7 file_version=1.2}
 G {}
 K {type=subcircuit
 format="@name @pinlist @symname"
@@ -7,33 +7,33 @@ template="name=x1"
 V {}
 S {}
 E {}
-L 4 -80 -20 80 -20 {}
-L 4 80 -20 80 120 {}
-L 4 80 120 -80 120 {}
-L 4 -80 120 -80 -20 {}
-B 5 -102.5 -2.5 -97.5 2.5 {name=INP dir=in}
-L 4 -100 0 -80 0 {}
-T {INP} -75 -5 0 0 0.2 0.2 {}
-B 5 -102.5 17.5 -97.5 22.5 {name=INN dir=in}
-L 4 -100 20 -80 20 {}
-T {INN} -75 15 0 0 0.2 0.2 {}
-B 5 97.5 -2.5 102.5 2.5 {name=OUTP dir=out}
-L 4 100 0 80 0 {}
-T {OUTP} 75 -5 0 1 0.2 0.2 {}
-B 5 97.5 17.5 102.5 22.5 {name=OUTN dir=out}
-L 4 100 20 80 20 {}
-T {OUTN} 75 15 0 1 0.2 0.2 {}
-B 5 -102.5 37.5 -97.5 42.5 {name=EN dir=in}
-L 4 -100 40 -80 40 {}
-T {EN} -75 35 0 0 0.2 0.2 {}
-B 5 -102.5 57.5 -97.5 62.5 {name=IBIAS dir=inout}
-L 4 -100 60 -80 60 {}
-T {IBIAS} -75 55 0 0 0.2 0.2 {}
-B 5 -102.5 77.5 -97.5 82.5 {name=VDD dir=inout}
-L 4 -100 80 -80 80 {}
-T {VDD} -75 75 0 0 0.2 0.2 {}
-B 5 -102.5 97.5 -97.5 102.5 {name=VSS dir=inout}
-L 4 -100 100 -80 100 {}
-T {VSS} -75 95 0 0 0.2 0.2 {}
-T {@symname} 0 130 0 0 0.2 0.2 {}
-T {@name} 0 -35 0 0 0.2 0.2 {}
+L 4 -80 -70 80 -70 {}
+L 4 -80 70 80 70 {}
+L 4 -80 -70 -80 70 {}
+L 4 80 -70 80 70 {}
+B 5 -102.5 -52.5 -97.5 -47.5 {name=INP dir=in}
+L 4 -100 -50 -80 -50 {}
+T {INP} -75 -56 0 0 0.2 0.2 {}
+B 5 -102.5 -32.5 -97.5 -27.5 {name=INN dir=in}
+L 4 -100 -30 -80 -30 {}
+T {INN} -75 -36 0 0 0.2 0.2 {}
+B 5 97.5 -52.5 102.5 -47.5 {name=OUTP dir=out}
+L 4 80 -50 100 -50 {}
+T {OUTP} 75 -56 0 1 0.2 0.2 {}
+B 5 97.5 -32.5 102.5 -27.5 {name=OUTN dir=out}
+L 4 80 -30 100 -30 {}
+T {OUTN} 75 -36 0 1 0.2 0.2 {}
+B 5 -102.5 -12.5 -97.5 -7.5 {name=EN dir=in}
+L 4 -100 -10 -80 -10 {}
+T {EN} -75 -16 0 0 0.2 0.2 {}
+B 5 -102.5 7.5 -97.5 12.5 {name=IBIAS dir=inout}
+L 4 -100 10 -80 10 {}
+T {IBIAS} -75 4 0 0 0.2 0.2 {}
+B 5 -102.5 27.5 -97.5 32.5 {name=VDD dir=inout}
+L 4 -100 30 -80 30 {}
+T {VDD} -75 24 0 0 0.2 0.2 {}
+B 5 -102.5 47.5 -97.5 52.5 {name=VSS dir=inout}
+L 4 -100 50 -80 50 {}
+T {VSS} -75 44 0 0 0.2 0.2 {}
+T {@symname} -40 -95 0 0 0.25 0.25 {}
+T {@name} -40 75 0 0 0.2 0.2 {}

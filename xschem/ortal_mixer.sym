@@ -1,4 +1,4 @@
-v {xschem version=3.4.4 file_version=1.2}
+v {xschem version=3.4.7 file_version=1.2}
 G {}
 K {type=subcircuit
 format="@name @pinlist @symname"
@@ -7,36 +7,36 @@ template="name=x1"
 V {}
 S {}
 E {}
-L 4 -80 -20 80 -20 {}
-L 4 80 -20 80 140 {}
-L 4 80 140 -80 140 {}
-L 4 -80 140 -80 -20 {}
-B 5 -102.5 -2.5 -97.5 2.5 {name=RF dir=in}
+L 4 -80 -80 80 -80 {}
+L 4 -80 80 80 80 {}
+L 4 -80 -80 -80 80 {}
+L 4 80 -80 80 80 {}
+B 5 -102.5 -62.5 -97.5 -57.5 {name=RF dir=in}
+L 4 -100 -60 -80 -60 {}
+T {RF} -75 -66 0 0 0.2 0.2 {}
+B 5 -102.5 -42.5 -97.5 -37.5 {name=LOP dir=in}
+L 4 -100 -40 -80 -40 {}
+T {LOP} -75 -46 0 0 0.2 0.2 {}
+B 5 -102.5 -22.5 -97.5 -17.5 {name=LON dir=in}
+L 4 -100 -20 -80 -20 {}
+T {LON} -75 -26 0 0 0.2 0.2 {}
+B 5 97.5 -62.5 102.5 -57.5 {name=IFP dir=out}
+L 4 80 -60 100 -60 {}
+T {IFP} 75 -66 0 1 0.2 0.2 {}
+B 5 97.5 -42.5 102.5 -37.5 {name=IFN dir=out}
+L 4 80 -40 100 -40 {}
+T {IFN} 75 -46 0 1 0.2 0.2 {}
+B 5 -102.5 -2.5 -97.5 2.5 {name=EN dir=in}
 L 4 -100 0 -80 0 {}
-T {RF} -75 -5 0 0 0.2 0.2 {}
-B 5 -102.5 17.5 -97.5 22.5 {name=LOP dir=in}
+T {EN} -75 -6 0 0 0.2 0.2 {}
+B 5 -102.5 17.5 -97.5 22.5 {name=IBIAS dir=inout}
 L 4 -100 20 -80 20 {}
-T {LOP} -75 15 0 0 0.2 0.2 {}
-B 5 -102.5 37.5 -97.5 42.5 {name=LON dir=in}
+T {IBIAS} -75 14 0 0 0.2 0.2 {}
+B 5 -102.5 37.5 -97.5 42.5 {name=VDD dir=inout}
 L 4 -100 40 -80 40 {}
-T {LON} -75 35 0 0 0.2 0.2 {}
-B 5 97.5 -2.5 102.5 2.5 {name=IFP dir=out}
-L 4 100 0 80 0 {}
-T {IFP} 75 -5 0 1 0.2 0.2 {}
-B 5 97.5 17.5 102.5 22.5 {name=IFN dir=out}
-L 4 100 20 80 20 {}
-T {IFN} 75 15 0 1 0.2 0.2 {}
-B 5 -102.5 57.5 -97.5 62.5 {name=EN dir=in}
+T {VDD} -75 34 0 0 0.2 0.2 {}
+B 5 -102.5 57.5 -97.5 62.5 {name=VSS dir=inout}
 L 4 -100 60 -80 60 {}
-T {EN} -75 55 0 0 0.2 0.2 {}
-B 5 -102.5 77.5 -97.5 82.5 {name=IBIAS dir=inout}
-L 4 -100 80 -80 80 {}
-T {IBIAS} -75 75 0 0 0.2 0.2 {}
-B 5 -102.5 97.5 -97.5 102.5 {name=VDD dir=inout}
-L 4 -100 100 -80 100 {}
-T {VDD} -75 95 0 0 0.2 0.2 {}
-B 5 -102.5 117.5 -97.5 122.5 {name=VSS dir=inout}
-L 4 -100 120 -80 120 {}
-T {VSS} -75 115 0 0 0.2 0.2 {}
-T {@symname} 0 150 0 0 0.2 0.2 {}
-T {@name} 0 -35 0 0 0.2 0.2 {}
+T {VSS} -75 54 0 0 0.2 0.2 {}
+T {@symname} -40 -105 0 0 0.25 0.25 {}
+T {@name} -40 85 0 0 0.2 0.2 {}

@@ -1,4 +1,4 @@
-v {xschem version=3.4.6 file_version=1.2}
+v {xschem version=3.4.7 file_version=1.2}
 G {}
 K {type=subcircuit
 format="@name @pinlist @symname"
@@ -12,22 +12,22 @@ L 4 -80 50 80 50 {}
 L 4 -80 -50 -80 50 {}
 L 4 80 -50 80 50 {}
 B 5 -102.5 -32.5 -97.5 -27.5 {name=ANT dir=inout}
-L 7 -100 -30 -80 -30 {}
+L 4 -100 -30 -80 -30 {}
 T {ANT} -75 -36 0 0 0.2 0.2 {}
 B 5 97.5 -32.5 102.5 -27.5 {name=RX dir=inout}
-L 7 100 -30 80 -30 {}
+L 4 80 -30 100 -30 {}
 T {RX} 75 -36 0 1 0.2 0.2 {}
 B 5 97.5 -12.5 102.5 -7.5 {name=TX dir=inout}
-L 7 100 -10 80 -10 {}
+L 4 80 -10 100 -10 {}
 T {TX} 75 -16 0 1 0.2 0.2 {}
 B 5 -102.5 -12.5 -97.5 -7.5 {name=RX_EN dir=in}
-L 7 -100 -10 -80 -10 {}
+L 4 -100 -10 -80 -10 {}
 T {RX_EN} -75 -16 0 0 0.2 0.2 {}
 B 5 -102.5 7.5 -97.5 12.5 {name=TX_EN dir=in}
-L 7 -100 10 -80 10 {}
+L 4 -100 10 -80 10 {}
 T {TX_EN} -75 4 0 0 0.2 0.2 {}
 B 5 -102.5 27.5 -97.5 32.5 {name=VSS dir=inout}
-L 7 -100 30 -80 30 {}
+L 4 -100 30 -80 30 {}
 T {VSS} -75 24 0 0 0.2 0.2 {}
 T {@symname} -40 -75 0 0 0.25 0.25 {}
 T {@name} -40 55 0 0 0.2 0.2 {}

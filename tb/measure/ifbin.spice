@@ -1,4 +1,5 @@
-* 2 MHz bin of v(ifp)-v(ifn) over the transient, 0 to 500 ns
+* 2 MHz bin of the differential IF
+* The window is the whole transient, so the deck must stop it after whole IF periods.
 let if_diff = v(ifp) - v(ifn)
 let if_phase = 2 * pi * 2e6 * time
 let if_cos_integral = integ(if_diff * cos(if_phase))

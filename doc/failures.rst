@@ -1,0 +1,58 @@
+Design failures
+===============
+
+Each failure met while designing, with its cause and its fix. Figures are from the schematic at the corner named.
+
+T/R switch and LNA
+------------------
+
+NF read about 0.24 dB low
+  Cause: the 50 ohm source resistor was given its own temp=16.85 instance parameter, which ngspice-45 reads 27 K high in .noise, so the source sat at 317 K. Fix: the source keeps the circuit temperature and its output noise is scaled by 290/T in the bench. The stub test in tests/test_noise.tcl checks the figure at -40, 27 and 85 C.
+
+.noise ran with no data
+  Cause: a save list before the noise analysis leaves its plot empty ("no data saved for Noise analysis; analysis not run"). Fix: nothing is saved before .noise, and the save list comes before the .ac run only.
+
+S11 was -8.3 to -8.8 dB in the first cut
+  Cause: 0.77 pF at node X, mostly the gate and Miller capacitance of a 288 um M2, and an input real part near 65 ohm. Fix: M2 of 184 um at a higher current density, a 15 pF input capacitor and I1 = 1 mA with R_ret = 220 ohm. S11 is now -10.2 dB at tt.
+
+The replica's PMOS mirror left saturation at ss_hot
+  Cause: the replica gate sits at V_X + Vgs1, about 0.86 V, which left the 0.5 um PMOS mirror 0.19 V against a 0.22 to 0.32 V saturation voltage, so I1 ran 11% low. Fix: 6 um by 0.3 um PMOS fingers (saturation voltage 0.15 V at tt) and a lower V_X (R_ret 220 ohm, R1 300 ohm).
+
+Gain was 7.8 dB in the first cut
+  Cause: RL of 36 ohm, and a 4 pF coupling capacitor to M2's gate that lost 15% against the gate capacitance. Fix: 8 pF and 2 pF coupling capacitors, and RL at its headroom limit of 54 ohm.
+
+Bias
+----
+
+A disconnected start-up device still started the core
+  Cause: with the cascoded reference the NMOS gate line has no pull-down at zero current, and leakage with a loop gain of 4 in weak inversion started the core 3 us after the ramp at tt. Fix: a bleed device on the gate line, switched by the start-up sense node, holds the line at VSS while the start-up is idle. At ff_hot leakage still starts the core during the ramp, so the start-up fault is caught at the other four corners only.
+
+Plain long output sinks were not flat
+  Cause: drain-induced barrier lowering in moderate inversion moved the output current by 15% over 0.4 V to 1.32 V at the pin, even at L = 4 um. Fix: cascoded sinks, the cascode biased from a device of 1/16 its W/L.
+
+The fast-charge replica held the gate line low
+  Cause: the 13 mV drop across the replica's supply switch changed the loop's mirror ratio, so the line sat at 0.438 V against 0.471 V. Fix: a header device on the core PMOS at the same current density as the replica's switch.
+
+An uncascoded replica ran 11% low
+  Cause: its drain sat at 0.47 V against 0.25 V for the unit device. Fix: the replica is cascoded like the core branch.
+
+A 4x replica kicked the mirror gates at its release
+  Cause: the PMOS gate jumped about 100 mV when FAST_CHARGE fell, and the outputs took 45 to 67 ns to settle. Fix: a 2x replica and PMOS of L = 1 um. Settling after the release is now 5 to 7 ns.
+
+Start-up was slow
+  Cause: with L = 2 um PMOS the mirror gate carried 1.3 pF, which a 0.3 by 1 um start-up device took about 40 ns to pull down. Fix: L = 1 um PMOS and a 1 by 0.5 um start-up device.
+
+Mixer and LO buffer
+-------------------
+
+Mixer gain was 4.2 dB in the first cut
+  Cause: the PMOS bleeders, 0.26 um long and fed from a small diode, sat in triode, and their 0.57 mS output conductance pulled the 500 ohm loads down to 353 ohm. The transconductor was also too narrow. Fix: a 16 by 0.5 um diode, 0.5 um bleeders, a wider transconductor and new load values.
+
+The mixer transconductor had -0.08 V of margin at ss_hot
+  Cause: a 35 ohm common load resistor and a 0.38 V LO swing put the switches' common node too low, and the switches' Vgs grows with body effect. Fix: no common resistor, a 0.3 V LO swing per side, 96 um switches, and a 160 um transconductor on 38 ohm.
+
+The LO buffer's tail sat in triode at the input crossing
+  Cause: a 0.70 V input common mode left the tail 0.08 V at the operating point, where it carried 1.76 mA against 2.8 mA running. Fix: the input bias is a 0.7 um diode lifted by 0.2 V, giving 0.87 V, with 0.2 pF coupling to limit the gate swing.
+
+A parameter read inside .control
+  Cause: a .param is not visible in ngspice's control language, so the bench's tone amplitude read as unknown. Fix: the values that the control block needs are passed with .csparam or as the source's ac magnitude.
