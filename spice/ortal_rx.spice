@@ -16,11 +16,9 @@ xbias EN_BIAS FAST_CHARGE IBIAS_LNA IBIAS_MIX IBIAS_LO VDD_BIAS VSS ortal_bias
 
 * ESTIMATED WIRE LOADS
 * The block-to-block runs are taken as about 100 um of Metal2 to 4 at 0.1 to
-* 0.15 fF/um, until the top is drawn.
+* 0.15 fF/um, until the top is drawn. The LO lines carry theirs in ortal_lobuf.
 xwire_rx RX VSS cparasitic C=15f
 xwire_lna_out LNA_OUT VSS cparasitic C=15f
-xwire_lop LOP VSS cparasitic C=20f
-xwire_lon LON VSS cparasitic C=20f
 xwire_ifp IFP VSS cparasitic C=10f
 xwire_ifn IFN VSS cparasitic C=10f
 xwire_ibias_lna IBIAS_LNA VSS cparasitic C=20f

@@ -212,7 +212,12 @@ C {lab_pin.sym} 60 3320 0 0 {name=l_m31_g sig_type=std_logic lab=FAST_CHARGE}
 C {lab_pin.sym} 100 3350 0 1 {name=l_m31_s sig_type=std_logic lab=nmos_gate}
 C {lab_pin.sym} 100 3320 0 1 {name=l_m31_b sig_type=std_logic lab=VSS}
 T {carries the charging current only} 20 3380 0 0 0.2 0.2 {}
-T {M26 holds the gate line at VSS while the start-up is idle, so a core that M25 cannot start stays off} 0 3640 0 0 0.2 0.2 {}
-T {and shows on the start-up bench. Only at ff_hot does leakage still start the core during a slow ramp.} 0 3670 0 0 0.2 0.2 {}
-T {The replica is cascoded like M12 and M13. Uncascoded, its higher drain voltage left the sinks 11% low} 0 3700 0 0 0.2 0.2 {}
-T {at tt when FAST_CHARGE fell. At 4 x instead of 2 x, its turn-off kicked the mirror gates for 60 ns.} 0 3730 0 0 0.2 0.2 {}
+T {ESTIMATED WIRE LOADS} 0 3600 0 0 0.4 0.4 {}
+C {sg13g2_pr/cap_cpara.sym} 80 3760 0 0 {name=CWIREGATE C=20f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 80 3730 0 0 {name=l_cwiregate_c0 sig_type=std_logic lab=nmos_gate}
+C {lab_pin.sym} 80 3790 0 0 {name=l_cwiregate_c1 sig_type=std_logic lab=VSS}
+T {gate line to the three sinks and the replica} 20 3820 0 0 0.2 0.2 {}
+T {M26 holds the gate line at VSS while the start-up is idle, so a core that M25 cannot start stays off} 0 4080 0 0 0.2 0.2 {}
+T {and shows on the start-up bench. Only at ff_hot does leakage still start the core during a slow ramp.} 0 4110 0 0 0.2 0.2 {}
+T {The replica is cascoded like M12 and M13. Uncascoded, its higher drain voltage left the sinks 11% low} 0 4140 0 0 0.2 0.2 {}
+T {at tt when FAST_CHARGE fell. At 4 x instead of 2 x, its turn-off kicked the mirror gates for 60 ns.} 0 4170 0 0 0.2 0.2 {}

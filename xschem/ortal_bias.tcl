@@ -68,6 +68,9 @@ set sections {
     M31 sg13_lv_nmos {w=10u l=0.13u ng=2} {D replica_drain G FAST_CHARGE S nmos_gate B VSS}
       {carries the charging current only}
   }
+  {ESTIMATED WIRE LOADS} {
+    CWIREGATE cap_cpara {C=20f} {c0 nmos_gate c1 VSS} {gate line to the three sinks and the replica}
+  }
 }
 
 set notes {

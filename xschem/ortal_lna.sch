@@ -165,3 +165,16 @@ C {sg13g2_pr/rppd.sym} 1520 2800 0 0 {name=RLOAD w=20u l=3.89u model=rppd body=V
 C {lab_pin.sym} 1520 2770 0 0 {name=l_rload_p sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1520 2830 0 0 {name=l_rload_m sig_type=std_logic lab=OUT}
 T {54: 1.8x drop + Vdsat fits 1.08 V} 1460 2860 0 0 0.2 0.2 {}
+T {ESTIMATED WIRE LOADS} 0 3080 0 0 0.4 0.4 {}
+C {sg13g2_pr/cap_cpara.sym} 80 3240 0 0 {name=CWIREX C=20f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 80 3210 0 0 {name=l_cwirex_c0 sig_type=std_logic lab=X}
+C {lab_pin.sym} 80 3270 0 0 {name=l_cwirex_c1 sig_type=std_logic lab=VSS}
+T {input cap to M1 and CGATE2, about 120 um} 20 3300 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 560 3240 0 0 {name=CWIREY C=10f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 560 3210 0 0 {name=l_cwirey_c0 sig_type=std_logic lab=Y}
+C {lab_pin.sym} 560 3270 0 0 {name=l_cwirey_c1 sig_type=std_logic lab=VSS}
+T {M1 drain to R1 and CGATE3} 500 3300 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1040 3240 0 0 {name=CWIREOUT C=15f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 1040 3210 0 0 {name=l_cwireout_c0 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 1040 3270 0 0 {name=l_cwireout_c1 sig_type=std_logic lab=VSS}
+T {M2 and M3 drains to the cell edge} 980 3300 0 0 0.2 0.2 {}

@@ -50,6 +50,11 @@ set sections {
     RDEGEN rppd {w=20u l=0.88u} {P DEGEN M VSS} {15: gm3 Rdegen 0.24 for IIP3}
     RLOAD rppd {w=20u l=3.89u} {P VDD M OUT} {54: 1.8x drop + Vdsat fits 1.08 V}
   }
+  {ESTIMATED WIRE LOADS} {
+    CWIREX cap_cpara {C=20f} {c0 X c1 VSS} {input cap to M1 and CGATE2, about 120 um}
+    CWIREY cap_cpara {C=10f} {c0 Y c1 VSS} {M1 drain to R1 and CGATE3}
+    CWIREOUT cap_cpara {C=15f} {c0 OUT c1 VSS} {M2 and M3 drains to the cell edge}
+  }
 }
 
 set folder [output_folder]

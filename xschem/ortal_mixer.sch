@@ -122,3 +122,12 @@ C {lab_pin.sym} 1500 1400 0 0 {name=l_mbleedn_g sig_type=std_logic lab=IBIAS}
 C {lab_pin.sym} 1540 1430 0 1 {name=l_mbleedn_d sig_type=std_logic lab=IFN}
 C {lab_pin.sym} 1540 1400 0 1 {name=l_mbleedn_b sig_type=std_logic lab=VDD}
 T {25x, 0.5 mA past the load} 1460 1460 0 0 0.2 0.2 {}
+T {ESTIMATED WIRE LOADS} 0 1680 0 0 0.4 0.4 {}
+C {sg13g2_pr/cap_cpara.sym} 80 1840 0 0 {name=CWIRECOMMON C=10f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 80 1810 0 0 {name=l_cwirecommon_c0 sig_type=std_logic lab=common}
+C {lab_pin.sym} 80 1870 0 0 {name=l_cwirecommon_c1 sig_type=std_logic lab=VSS}
+T {transconductor drain to both switch sources} 20 1900 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 560 1840 0 0 {name=CWIREGATE C=5f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 560 1810 0 0 {name=l_cwiregate_c0 sig_type=std_logic lab=rf_gate}
+C {lab_pin.sym} 560 1870 0 0 {name=l_cwiregate_c1 sig_type=std_logic lab=VSS}
+T {coupling cap to the 160 um gate} 500 1900 0 0 0.2 0.2 {}

@@ -40,6 +40,10 @@ set sections {
     MBLEEDP sg13_lv_pmos {l=0.5u w=400u ng=200} {D IFP G IBIAS S VDD B VDD} {25x, 0.5 mA past the load}
     MBLEEDN sg13_lv_pmos {l=0.5u w=400u ng=200} {D IFN G IBIAS S VDD B VDD} {25x, 0.5 mA past the load}
   }
+  {ESTIMATED WIRE LOADS} {
+    CWIRECOMMON cap_cpara {C=10f} {c0 common c1 VSS} {transconductor drain to both switch sources}
+    CWIREGATE cap_cpara {C=5f} {c0 rf_gate c1 VSS} {coupling cap to the 160 um gate}
+  }
 }
 
 set folder [output_folder]

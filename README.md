@@ -1,0 +1,58 @@
+# Ortal
+
+Ortal is a duty-cycled 2.4 GHz receive front end in IHP SG13G2, built from 1.2 V sg13_lv MOS only. The antenna passes a series-shunt T/R switch into an inductorless noise-cancelling LNA, and a single-balanced active mixer turns a 2.442 GHz tone into a 2 MHz low IF on resistor-capacitor loads. A CML buffer squares up the 2.440 GHz LO for the mixer. A beta-multiplier bias with start-up and a fast-charge switch feeds every block, and a SystemVerilog sequencer on a 32 MHz clock wakes the blocks in order, from sleep to full bias in under 2 us.
+
+```
+          TX (50 ohm, unused)
+           |
+ANT --[ortal_trsw]-- RX --[ortal_lna]-- LNA_OUT --[ortal_mixer]-- IFP, IFN
+           |                |                      |
+      RX_EN, TX_EN       EN_LNA          EN_MIX, LOP, LON
+                                                   |
+LO_INP, LO_INN ---------------------------[ortal_lobuf]-- EN_LO
+[ortal_bias] -- EN_BIAS, FAST_CHARGE in, bias sink currents out to LNA, mixer, LO buffer
+[ortal_sequencer] (RTL) -- CLK 32 MHz, ENABLE, RST_N in, every EN and READY out
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Building and testing
+
+| Command | What it does |
+|---|---|
+| `make` | netlists the xschem cells, builds the sequencer library for d_cosim, and runs the receive bench at tt |
+| `make test` | runs the project's own tests (`tests/run.tcl`) and `signoff run` on every configuration in `signoff/` |
+| `make schematics` | types out the xschem schematics again from their Tcl scripts |
+
+`.ci/run` installs what CI needs and calls `make test`. CI prints `signoff/pending`, the list of every row not met yet and every part not built yet.
+
+The project needs these tools of the chip machine, used where they are installed:
+
+- `signoff`, the sign-off command. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+- xschem, ngspice 45 with d_cosim, Verilator, Tcl 8.6, and the IHP SG13G2 kit under `$PDK_ROOT`.
+
+## Design
+
+The leaf cells are xschem schematics in `xschem/`. Each schematic is typed out by the Tcl script beside it (`xschem/CELL.tcl`, with shared procedures in `xschem/schematic.tcl`), so a change goes into the script, and a test checks that the committed schematic equals the script's output. The analog top `spice/ortal_rx.spice` is hand-written and joins the cells, with one supply pin for each biased block and estimated wire loads on the nets between blocks. The sequencer is `rtl/ortal_sequencer.sv`, and `rtl/ortal_sequencer_cosim.sv` wraps it in one input vector and one output vector for d_cosim.
+
+The benches in `tb/` are plain ngspice decks, run by `signoff` at each corner:
+
+| Bench | Circuit | Figures |
+|---|---|---|
+| receive | ortal_rx enabled, -40 dBm tone at 2.442 GHz and the LO at 2.440 GHz through 50 ohm | conversion_gain_db, active_power_mw, headroom_margin_v, if_bin_mv |
+| match | ortal_rx enabled, LO static, .ac | s11_db, m1_margin_v |
+| noise | ortal_rx enabled, LO static, .noise and .ac at LNA_OUT | nf_db, gain_db, each device's share of the output noise |
+| mixer | LO buffer and mixer, tone from 50 ohm | mixer_gain_db, mixer_current_ma, lobuf_current_ma |
+| wakeup | ortal_rx and the sequencer from sleep, with an operating-point copy | wakeup_us, sleep_ua |
+| acceptance | as wakeup, ENABLE dropped between rx_en and ready with the clock stopped, then raised again | abort_sleep_ua, rewake_us |
+| startup | bias on a slow supply ramp with FAST_CHARGE low, against a copy pinned at its operating point | current_ratio |
+
+Conversion gain is the 2 MHz component of the differential IF voltage over one IF period from the operating point, against half the EMF of the 50 ohm antenna source. The noise figure uses the IEEE definition, with the source resistor's noise taken at 290 K at every corner. Wake-up runs from the rise of ENABLE until READY is high and every block's supply current stays within 2% of the operating-point copy.
+
+Design notes are in `doc/design_review.rst` (the review of the plan and what covers each fault) and `doc/failures.rst` (each design failure with its cause and fix).
+
+## CPU time
+
+CPU_TABLE
