@@ -56,3 +56,12 @@ The LO buffer's tail sat in triode at the input crossing
 
 A parameter read inside .control
   Cause: a .param is not visible in ngspice's control language, so the bench's tone amplitude read as unknown. Fix: the values that the control block needs are passed with .csparam or as the source's ac magnitude.
+
+The tone-off bin was 1.11% of the tone-on bin at tt
+  Cause: the operating point holds the IF differential at zero with both switches half on, while in steady state the IF ripple of the commutated DC switch current sits at a peak at each LO edge. The error decays with the IF time constant in the first 30 ns of the window, and its integral is about I_switch R_load T_LO / 4, whatever the IF capacitor, so its share of the bin goes as I_switch / (Gm v_rf). With 1.9 mA commutated the share was 1.11% against the 1% check. Fix: the bleeding moved from the IF nodes to the switches' common source, so the switches carry 0.73 mA while the transconductor keeps its 1.95 mA and its Gm. The share is now 0.60% and the conversion gain is unchanged.
+
+A 1 mA bleeder at the common node took 16% of the RF current
+  Cause: the bleeder's gate-drain capacitance drove its own high-impedance gate, about 5.8 kohm, and the conversion gain fell 0.65 dB. Fix: 1 pF from the bleeder's gate to VDD, and the bleed raised to 1.2 mA.
+
+Narrower switches did not win back the gain
+  Cause: the loss at the common node was not capacitive, and narrower switches need more of the small LO swing to commutate. Fix: the switches stay at 96 um.

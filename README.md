@@ -55,4 +55,14 @@ Design notes are in `doc/design_review.rst` (the review of the plan and what cov
 
 ## CPU time
 
-CPU_TABLE
+The plan budgeted about 200 CPU minutes for a whole run with the model, faults and the sequencer flow. These figures were measured on the 8-core CI machine, at commit time of the first whole chain, with every bench on the schematic.
+
+| Run | Plan (CPU min each) | Measured (CPU min each) |
+|---|---|---|
+| receive at tt, one IF period with the LO running | 4 | 3.9 (236 s, `signoff sim signoff/ortal.toml receive --corner tt --at tone=0`) |
+| wakeup at tt | 4 | 0.2 |
+| acceptance at tt | 4 | 0.4 |
+| match, noise, startup | 0.5 | under 0.1 |
+| `signoff run signoff/ortal.toml`, every bench at five corners, the noise mismatch run and the start-up fault | | 25 CPU min, 4.7 min of wall time |
+
+The wake-up benches are far cheaper than planned because the LO is static there, so the time step follows the 32 MHz clock and not the 40 ps LO edges. CI_WALL_TIME
