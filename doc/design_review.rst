@@ -62,3 +62,28 @@ The plan was reviewed before any circuit was drawn, by reviewers who had no part
      - medium
      - The typical V_X + I1 R1 is held to (1.08 V - Vdsat1) / 1.8, about 0.5 V, and the LNA is run at that crossing.
      - The project's own row m1_headroom_crossing (match bench at ff_hot with a 1.08 V supply).
+
+Review of the mixer's bleeding
+------------------------------
+
+The mixer's bleeders moved from the IF nodes to the switches' common source during the first cut (see the failure notes), which changes the plan's mixer. That change had the same review, by a reviewer who read only the requirements, the plan and the changed cell, worked its cases by hand and checked them with short schematic runs. Headroom of the bleeder, its bias copy and the transconductor held at every corner and at the crossings, the switch current tracks the transconductor current at 0.37 to 0.40 of it everywhere, and under 80 mismatch samples at tt and ss_hot its sigma is 10%, so starving the switches would take about 9.6 sigma. Sleep and wake-up were unchanged.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - The switches carry 0.73 mA instead of 1.9 mA, so the RF current trough clips once Gm v_RF passes the switch current, near 90 mV peak at the RF pin at tt and 55 mV at ss_cold on the real bias current. A mixer bench with the tone stepped to 195 mV at ss_cold gave 2.64 dB of compression against 1.80 dB before the change, and a third-order reading of 335 to 380 mV peak against the 400 mV budget. The chain's IIP3 row is judged on the model, which is not built, so the row cannot yet be shown to fail.
+     - medium
+     - None yet. The bleed ratio is set with the model bench, which will fit the mixer's compression at each corner. Bleeding 1.0 mA instead of 1.2 mA would leave 0.95 mA in the switches and a tone-off share near 0.76%, still under the 1% check.
+     - The iip3 row (pending until the model bench exists).
+   * - M2
+     - The bleeder's channel noise enters the common node and is commutated to the IF like the signal. A .noise run on the mixer at tt with the LO held static gave it 31% of the mixer's output noise, more than the transconductor and its degeneration together. No budget line carries it, and the noise-figure row covers only the switch and LNA, so no binding row moves. The chain noise figure is estimated to rise by about 0.6 dB at tt.
+     - low
+     - A mixer line is added to the noise budget, and the datasheet states the chain noise figure as an estimate from .noise. Source degeneration of the bleeder (about 80 ohm, 0.1 V) would cut its noise current by about 40%.
+     - The datasheet (pending).

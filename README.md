@@ -16,7 +16,26 @@ LO_INP, LO_INN ---------------------------[ortal_lobuf]-- EN_LO
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic, with the kit's junction areas and estimated wire loads, and none yet from an extracted layout. All come from the run `signoff run signoff/ortal.toml` in CI of commit 11190f6 (2026-12-25), over the five locked corners: tt (1.2 V, 27 C), ss_cold and ss_hot (1.08 V, -40 and 85 C, resistors and capacitors wcs), ff_cold and ff_hot (1.32 V, -40 and 85 C, bcs).
+
+| Row | Specification | Worst (corner) | Typical | Status |
+|---|---|---|---|---|
+| Wake-up, ENABLE to ready with every block current within 2% | 2 us or less | 0.824 us (ss_cold) | 0.824 us | met on the schematic, and the 1 us stretch too |
+| Conversion gain, antenna to IF | 10 dB or more | 16.9 dB (ss_cold) | 18.4 dB | met on the schematic; binds on the extracted core, not drawn yet |
+| S11, 2.40 to 2.48 GHz | -7 dB or less | -9.9 dB (ff_hot) | -10.2 dB | met on the schematic; binds on the extracted core, not drawn yet |
+| Noise figure, switch and LNA at 2.44 GHz | 6 dB or less | 5.14 dB (ss_hot) | 4.30 dB | met on the schematic; the 4.5 dB stretch is missed at ss_hot and ff_hot |
+| IIP3 of the chain, model | -16 dBm or more | | | not measured: the model is not built yet |
+| Active power, typical | 24 mW or less | | 18.2 mW | met on the schematic |
+| Sleep current, ff_hot | 10 uA or less | 1.76 uA (ff_hot) | | met on the schematic |
+| Clean wake-up after an aborted one | 2 us or less | 0.824 us (ss_cold) | 0.824 us | met on the schematic |
+| Current after the abort, before the second wake-up | 10 uA or less | 1.76 uA (ff_hot) | 0.03 uA | met on the schematic |
+| Bias start-up after a slow ramp, against the pinned copy | 0.98 to 1.02 | 1.00 | 1.00 | met on the schematic; the start-up fault fails it |
+| Model gain against transistors | 1 dB or less | | | not measured: the model is not built yet |
+| Sequencer bench, reset test, flow and slack | | | | not built yet |
+
+For information: the noise figure under mismatch is 4.43 dB (mean plus three sigma of 10 fixed-seed samples at tt), and the switch and LNA gain has a sigma of 0.14 dB. At tt the noise bench gives each device's share of the output noise as M2 0.20, R1 0.11, R_ret 0.11, RL 0.08, switch 0.05 and M3 0.04, with the source itself near 0.37. The receive bench's smallest drain-source margin over M1, M2, M3 and the mixer transconductor is 0.16 V (ss_hot). With the tone off at tt, the 2 MHz bin is 0.6% of its tone-on value (tests/test_receive_silent.tcl, same CI run).
+
+Everything still open is listed, with its reason, in `signoff/pending`.
 
 ## Building and testing
 
@@ -55,7 +74,7 @@ Design notes are in `doc/design_review.rst` (the review of the plan and what cov
 
 ## CPU time
 
-The plan budgeted about 200 CPU minutes for a whole run with the model, faults and the sequencer flow. These figures were measured on the 8-core CI machine, at commit time of the first whole chain, with every bench on the schematic.
+The plan budgeted about 200 CPU minutes for a whole run with the model, faults and the sequencer flow. These figures were measured on the 8-core machine that CI runs on, with every bench on the schematic, in single runs of `signoff sim` at tt on 2026-12-25 (before the mixer's bleeding moved to its common node) and in the CI run of commit 11190f6.
 
 | Run | Plan (CPU min each) | Measured (CPU min each) |
 |---|---|---|
@@ -65,4 +84,6 @@ The plan budgeted about 200 CPU minutes for a whole run with the model, faults a
 | match, noise, startup | 0.5 | under 0.1 |
 | `signoff run signoff/ortal.toml`, every bench at five corners, the noise mismatch run and the start-up fault | | 25 CPU min, 4.7 min of wall time |
 
-The wake-up benches are far cheaper than planned because the LO is static there, so the time step follows the 32 MHz clock and not the 40 ps LO edges. CI_WALL_TIME
+The wake-up benches are far cheaper than planned because the LO is static there, so the time step follows the 32 MHz clock and not the 40 ps LO edges.
+
+That CI run (`.ci/run` on a clean clone with an empty HOME) took 7.2 min of wall time and 26 CPU min: the project's tests, with the tone-off pair of receive runs, and then `signoff run`, which took 3.7 min for every bench at five corners and the start-up fault. The plan had about 30 min of CI with the model bench and the sequencer flow, which are not built yet.
