@@ -55,8 +55,8 @@ The plan was reviewed before any circuit was drawn, by reviewers who had no part
    * - D2
      - The abort test can pass without any signal block having left sleep. An ENABLE drop during fast charge checks only the bias, and a block that keeps a charged gate after a real wake-up would pass.
      - medium
-     - ENABLE falls between the rise of rx_en and ready. The acceptance bench prints abort_sleep_ua only when every block drew at least half its operating current at the drop, ready was still low, and the switch gate is low afterwards.
-     - acceptance at every corner (rows abort_to_sleep and function).
+     - ENABLE falls between the rise of rx_en and ready. The acceptance bench prints abort_sleep_ua only when every block drew at least half its operating current at the drop and more than ten times its own current after the drop, ready was still low, and the switch gate is low afterwards. The figure is the sum of the four block currents averaged from 2.0 to 2.8 us.
+     - acceptance at every corner (rows abort_to_sleep and function); tests/test_acceptance.tcl runs the bench on a stub chain around the real sequencer, with a clean case, an LNA that never wakes and a switch gate held high, the last two of which must print no figure.
    * - D3
      - A typical V_X + I1 R1 of 0.6 V leaves M1 no drain-source voltage at the fast, hot, 1.08 V crossing, where drops grow by 1.8.
      - medium
@@ -85,5 +85,5 @@ The mixer's bleeders moved from the IF nodes to the switches' common source duri
    * - M2
      - The bleeder's channel noise enters the common node and is commutated to the IF like the signal. A .noise run on the mixer at tt with the LO held static gave it 31% of the mixer's output noise, more than the transconductor and its degeneration together. No budget line carries it, and the noise-figure row covers only the switch and LNA, so no binding row moves. The chain noise figure is estimated to rise by about 0.6 dB at tt.
      - low
-     - A mixer line is added to the noise budget, and the datasheet states the chain noise figure as an estimate from .noise. Source degeneration of the bleeder (about 80 ohm, 0.1 V) would cut its noise current by about 40%.
+     - The datasheet, when written, carries a mixer line in the noise budget and states the chain noise figure as an estimate from .noise. Source degeneration of the bleeder (about 80 ohm, 0.1 V) would cut its noise current by about 40%.
      - The datasheet (pending).

@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each failure met while designing, with its cause and its fix. Figures are from the schematic at the corner named.
+Each failure met while designing, with its cause and its fix. Figures are from the schematic at the corner named, in `signoff sim` runs of the block's bench or of scratch copies of it made while designing on 2026-12-25.
 
 T/R switch and LNA
 ------------------
@@ -65,3 +65,9 @@ A 1 mA bleeder at the common node took 16% of the RF current
 
 Narrower switches did not win back the gain
   Cause: the loss at the common node was not capacitive, and narrower switches need more of the small LO swing to commutate. Fix: the switches stay at 96 um.
+
+Benches
+-------
+
+The abort figure could pass with a block that never woke
+  Cause: the acceptance bench judged each block on at the drop against half its operating-point current, and the operating-point copy is the same circuit, so a block dead in both copies passed, and the figure was the total current averaged after the drop. Found by the stub test of the acceptance bench (tests/test_acceptance.tcl). Fix: each block must also draw more than ten times its own current after the drop, and the figure is the sum of the four block averages from 2.0 to 2.8 us.

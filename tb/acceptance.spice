@@ -87,15 +87,20 @@ let all_on = (bias_at_drop gt 0.5 * bias_op) and (lna_at_drop gt 0.5 * lna_op) a
 let mid_sequence = (rx_at_drop gt logic_threshold) and (ready_at_drop lt logic_threshold)
 
 * SLEEP AFTER THE ABORT
-let abort_total = dut_bias + dut_lna + dut_mix + dut_lo
-meas tran abort_average avg abort_total from=2.0u to=2.8u
+* A block that draws no more at the drop than 10 times its current asleep
+* never woke, even if its operating-point copy is as dead.
+meas tran bias_after avg dut_bias from=2.0u to=2.8u
+meas tran lna_after avg dut_lna from=2.0u to=2.8u
+meas tran mix_after avg dut_mix from=2.0u to=2.8u
+meas tran lo_after avg dut_lo from=2.0u to=2.8u
+let all_woke = (bias_at_drop gt 10 * bias_after) and (lna_at_drop gt 10 * lna_after) and (mix_at_drop gt 10 * mix_after) and (lo_at_drop gt 10 * lo_after)
 meas tran switch_gate_after max v(xdut.xswitch.gate_rx) from=2.0u to=2.8u
 let switch_open = switch_gate_after lt 0.1 * supply_level
-if all_on and mid_sequence and switch_open
-  let abort_sleep_ua = abort_average * 1e6
+if all_on and all_woke and mid_sequence and switch_open
+  let abort_sleep_ua = (bias_after + lna_after + mix_after + lo_after) * 1e6
   echo "abort_sleep_ua = $&abort_sleep_ua"
 else
-  echo "no abort_sleep_ua: the drop did not find every block on and ready low, or the switch stayed closed"
+  echo "no abort_sleep_ua: the drop did not find every block awake and ready low, or the switch stayed closed"
 end
 
 * SECOND WAKE-UP

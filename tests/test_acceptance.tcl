@@ -1,0 +1,78 @@
+# WAKE-UP, ABORT AND SECOND WAKE-UP
+# The analog top is replaced by a stub whose block currents follow their EN
+# pins at once, around the real sequencer, bridges and kit buffers. The abort
+# figure must appear only when every block was on at the drop and the switch
+# gate is low after it.
+set kit [file join $::env(PDK_ROOT) ihp-sg13g2]
+set harness [string map [list {$ROOT} $root] [read_file [file join $root tb sequencer_harness.spice]]]
+set acceptance_deck [read_file [file join $root tb acceptance.spice]]
+set wakeup_deck [read_file [file join $root tb wakeup.spice]]
+
+# Each block draws 1 uA asleep and its EN pin times its transconductance awake.
+proc acceptance_stub {lna_transconductance switch_gate {bench acceptance}} {
+  global root kit harness
+  set bench_deck [set ::${bench}_deck]
+  set stub [join [list \
+    ".param vdd=1.2" \
+    ".lib [file join $kit libs.tech ngspice models cornerMOSlv.lib] mos_tt" \
+    ".include [file join $kit libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]" \
+    ".subckt stub_switch RX_EN VDD" \
+    "rgate $switch_gate gate_rx 10k" \
+    ".ends stub_switch" \
+    ".subckt ortal_rx ANT TX LO_INP LO_INN IFP IFN RX_EN TX_EN EN_BIAS FAST_CHARGE EN_LNA EN_MIX EN_LO" \
+    "+ VDD_BIAS VDD_LNA VDD_MIX VDD_LO VSS" \
+    "xswitch RX_EN VDD_LNA stub_switch" \
+    "gbias VDD_BIAS VSS EN_BIAS VSS 50u" \
+    "glna VDD_LNA VSS EN_LNA VSS $lna_transconductance" \
+    "gmix VDD_MIX VSS EN_MIX VSS 1.67m" \
+    "glo VDD_LO VSS EN_LO VSS 2.5m" \
+    "rbias VDD_BIAS VSS 1.2meg" \
+    "rlna VDD_LNA VSS 1.2meg" \
+    "rmix VDD_MIX VSS 1.2meg" \
+    "rlo VDD_LO VSS 1.2meg" \
+    "rifp IFP VSS 1k" \
+    "rifn IFN VSS 1k" \
+    ".ends ortal_rx"] \n]
+  set deck [string map [list {.include $ROOT/spice/ortal_rx.spice} $stub] $bench_deck]
+  return [string map [list {.include $ROOT/tb/sequencer_harness.spice} $harness \
+    {.include $ROOT/tb/measure/settle.spice} ".include [file join $root tb measure settle.spice]"] $deck]
+}
+
+proc run_acceptance {name deck} {
+  global root kit
+  set folder [file join $root build tests $name]
+  file mkdir $folder
+  file copy -force [file join $kit libs.tech ngspice .spiceinit] [file join $folder .spiceinit]
+  set handle [open [file join $folder $name.spice] w]
+  puts $handle $deck
+  close $handle
+  set previous [pwd]
+  cd $folder
+  catch {exec env PDK=ihp-sg13g2 ngspice -b $name.spice 2>@1} output
+  cd $previous
+  return $output
+}
+
+# four blocks asleep at 1 uA each
+set output [run_acceptance acceptance_stub_clean [acceptance_stub 8.33m RX_EN]]
+set abort [figure $output abort_sleep_ua]
+set rewake [figure $output rewake_us]
+check acceptance_stub_clean [expr {[near $abort 4.0 0.05] && [near $rewake 0.824 0.01]}] \
+  "abort_sleep_ua=$abort (expected 4.0), rewake_us=$rewake (expected 0.824)"
+
+# an LNA that never woke
+set output [run_acceptance acceptance_stub_lna_dead [acceptance_stub 1e-12 RX_EN]]
+set abort [figure $output abort_sleep_ua]
+check acceptance_stub_lna_dead [expr {$abort eq ""}] "abort_sleep_ua='$abort', expected none"
+
+# a switch gate held high after the drop
+set output [run_acceptance acceptance_stub_switch_closed [acceptance_stub 8.33m VDD]]
+set abort [figure $output abort_sleep_ua]
+check acceptance_stub_switch_closed [expr {$abort eq ""}] "abort_sleep_ua='$abort', expected none"
+
+# the wake-up bench on the same stub
+set output [run_acceptance wakeup_stub [acceptance_stub 8.33m RX_EN wakeup]]
+set sleep [figure $output sleep_ua]
+set wake [figure $output wakeup_us]
+check wakeup_stub [expr {[near $sleep 4.0 0.05] && [near $wake 0.824 0.01]}] \
+  "sleep_ua=$sleep (expected 4.0), wakeup_us=$wake (expected 0.824)"
