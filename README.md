@@ -16,7 +16,7 @@ LO_INP, LO_INN ---------------------------[ortal_lobuf]-- EN_LO
 
 ## Results
 
-Every figure below comes from the schematic, with the kit's junction areas and estimated wire loads, and none yet from an extracted layout. All come from the run `signoff run signoff/ortal.toml` in CI of commit 11190f6 (2026-12-25), over the five locked corners: tt (1.2 V, 27 C), ss_cold and ss_hot (1.08 V, -40 and 85 C, resistors and capacitors wcs), ff_cold and ff_hot (1.32 V, -40 and 85 C, bcs).
+Every figure below comes from the schematic, with the kit's junction areas and estimated wire loads, and none yet from an extracted layout. All come from the run `signoff run signoff/ortal.toml` in CI of commit 07555a2 (2026-12-25), over the five locked corners: tt (1.2 V, 27 C), ss_cold and ss_hot (1.08 V, -40 and 85 C, resistors and capacitors wcs), ff_cold and ff_hot (1.32 V, -40 and 85 C, bcs).
 
 | Row | Specification | Worst (corner) | Typical | Status |
 |---|---|---|---|---|
@@ -74,7 +74,7 @@ Design notes are in `doc/design_review.rst` (the review of the plan and what cov
 
 ## CPU time
 
-The plan budgeted about 200 CPU minutes for a whole run with the model, faults and the sequencer flow. These figures were measured on the 8-core machine that CI runs on, with every bench on the schematic, in single runs of `signoff sim` at tt on 2026-12-25 (before the mixer's bleeding moved to its common node) and in the CI run of commit 11190f6.
+The plan budgeted about 200 CPU minutes for a whole run with the model, faults and the sequencer flow. These figures were measured on the 8-core machine that CI runs on, with every bench on the schematic, in single runs of `signoff sim` at tt on 2026-12-25 (before the mixer's bleeding moved to its common node) and in the CI run of commit 07555a2.
 
 | Run | Plan (CPU min each) | Measured (CPU min each) |
 |---|---|---|
@@ -82,8 +82,8 @@ The plan budgeted about 200 CPU minutes for a whole run with the model, faults a
 | wakeup at tt | 4 | 0.2 |
 | acceptance at tt | 4 | 0.4 |
 | match, noise, startup | 0.5 | under 0.1 |
-| `signoff run signoff/ortal.toml`, every bench at five corners, the noise mismatch run and the start-up fault | | 25 CPU min, 4.7 min of wall time |
+| `signoff run signoff/ortal.toml`, every bench at five corners, the noise mismatch run and the start-up fault | | 3.0 min of wall time (its report: spec 180 s, faults 2 s); its CPU time was not measured apart from the whole CI run |
 
 The wake-up benches are far cheaper than planned because the LO is static there, so the time step follows the 32 MHz clock and not the 40 ps LO edges.
 
-That CI run (`.ci/run` on a clean clone with an empty HOME) took 7.2 min of wall time and 26 CPU min: the project's tests, with the tone-off pair of receive runs, and then `signoff run`, which took 3.7 min for every bench at five corners and the start-up fault. The plan had about 30 min of CI with the model bench and the sequencer flow, which are not built yet.
+That CI run (`.ci/run` on a clean clone with an empty HOME) took 5.8 min of wall time and 21 CPU min: the build, the project's tests with the tone-off pair of receive runs and the stub runs of the wake-up, acceptance and start-up benches, and then `signoff run`. The plan had about 30 min of CI with the model bench and the sequencer flow, which are not built yet.
