@@ -49,6 +49,24 @@ proc run_ngspice {deck_text {name deck}} {
   return [list $status $output]
 }
 
+# Runs a deck that loads the kit's transistor models, beside a copy of the
+# kit's .spiceinit, and returns its output alone.
+proc run_kit_ngspice {name deck} {
+  global root
+  set folder [file join $root build tests $name]
+  file delete -force $folder
+  file mkdir $folder
+  file copy [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] [file join $folder .spiceinit]
+  set handle [open [file join $folder $name.spice] w]
+  puts $handle $deck
+  close $handle
+  set previous [pwd]
+  cd $folder
+  catch {exec env PDK=ihp-sg13g2 ngspice -b $name.spice 2>@1} output
+  cd $previous
+  return $output
+}
+
 # Value printed as "name = number", or the empty string when there is none.
 proc figure {output name} {
   foreach line [split $output \n] {

@@ -38,40 +38,25 @@ proc acceptance_stub {lna_transconductance switch_gate {bench acceptance}} {
     {.include $ROOT/tb/measure/settle.spice} ".include [file join $root tb measure settle.spice]"] $deck]
 }
 
-proc run_acceptance {name deck} {
-  global root kit
-  set folder [file join $root build tests $name]
-  file mkdir $folder
-  file copy -force [file join $kit libs.tech ngspice .spiceinit] [file join $folder .spiceinit]
-  set handle [open [file join $folder $name.spice] w]
-  puts $handle $deck
-  close $handle
-  set previous [pwd]
-  cd $folder
-  catch {exec env PDK=ihp-sg13g2 ngspice -b $name.spice 2>@1} output
-  cd $previous
-  return $output
-}
-
 # four blocks asleep at 1 uA each
-set output [run_acceptance acceptance_stub_clean [acceptance_stub 8.33m RX_EN]]
+set output [run_kit_ngspice acceptance_stub_clean [acceptance_stub 8.33m RX_EN]]
 set abort [figure $output abort_sleep_ua]
 set rewake [figure $output rewake_us]
 check acceptance_stub_clean [expr {[near $abort 4.0 0.05] && [near $rewake 0.824 0.01]}] \
   "abort_sleep_ua=$abort (expected 4.0), rewake_us=$rewake (expected 0.824)"
 
 # an LNA that never woke
-set output [run_acceptance acceptance_stub_lna_dead [acceptance_stub 1e-12 RX_EN]]
+set output [run_kit_ngspice acceptance_stub_lna_dead [acceptance_stub 1e-12 RX_EN]]
 set abort [figure $output abort_sleep_ua]
 check acceptance_stub_lna_dead [expr {$abort eq ""}] "abort_sleep_ua='$abort', expected none"
 
 # a switch gate held high after the drop
-set output [run_acceptance acceptance_stub_switch_closed [acceptance_stub 8.33m VDD]]
+set output [run_kit_ngspice acceptance_stub_switch_closed [acceptance_stub 8.33m VDD]]
 set abort [figure $output abort_sleep_ua]
 check acceptance_stub_switch_closed [expr {$abort eq ""}] "abort_sleep_ua='$abort', expected none"
 
 # the wake-up bench on the same stub
-set output [run_acceptance wakeup_stub [acceptance_stub 8.33m RX_EN wakeup]]
+set output [run_kit_ngspice wakeup_stub [acceptance_stub 8.33m RX_EN wakeup]]
 set sleep [figure $output sleep_ua]
 set wake [figure $output wakeup_us]
 check wakeup_stub [expr {[near $sleep 4.0 0.05] && [near $wake 0.824 0.01]}] \

@@ -24,27 +24,12 @@ proc startup_stub_deck {transconductance} {
   return "$startup_deck\n$stub"
 }
 
-proc run_startup {name deck} {
-  global root
-  set folder [file join $root build tests $name]
-  file mkdir $folder
-  file copy -force [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] [file join $folder .spiceinit]
-  set handle [open [file join $folder $name.spice] w]
-  puts $handle $deck
-  close $handle
-  set previous [pwd]
-  cd $folder
-  catch {exec env PDK=ihp-sg13g2 ngspice -b $name.spice 2>@1} output
-  cd $previous
-  return $output
-}
-
 # 1 - (tau/T)(1 - exp(-T/tau)) exp(-5 us/tau) short of the end, tau = 2 us, T = 20 us
 set expected [expr {1 - 0.1 * (1 - exp(-10.0)) * exp(-2.5)}]
-set output [run_startup startup_stub_lagging [startup_stub_deck 16.67u]]
+set output [run_kit_ngspice startup_stub_lagging [startup_stub_deck 16.67u]]
 set ratio [figure $output current_ratio]
 check startup_stub_lagging [near $ratio $expected 0.001] "current_ratio=$ratio, expected [format %.4f $expected]"
 
-set output [run_startup startup_stub_stuck [startup_stub_deck 1e-12]]
+set output [run_kit_ngspice startup_stub_stuck [startup_stub_deck 1e-12]]
 set ratio [figure $output current_ratio]
 check startup_stub_stuck [expr {$ratio eq ""}] "current_ratio='$ratio', expected none"
