@@ -63,88 +63,88 @@ C {lab_pin.sym} 60 700 0 0 {name=l_m8_g sig_type=std_logic lab=sleep}
 C {lab_pin.sym} 100 730 0 1 {name=l_m8_d sig_type=std_logic lab=core_supply}
 C {lab_pin.sym} 100 700 0 1 {name=l_m8_b sig_type=std_logic lab=VDD}
 T {same current density as M27, so the replica mirror sees the same drop} 20 760 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 560 700 0 0 {name=M9 w=6u l=1u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 560 700 0 0 {name=M9 w=32u l=2u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 580 670 0 1 {name=l_m9_s sig_type=std_logic lab=core_supply}
 C {lab_pin.sym} 540 700 0 0 {name=l_m9_g sig_type=std_logic lab=pmos_gate}
 C {lab_pin.sym} 580 730 0 1 {name=l_m9_d sig_type=std_logic lab=pmos_gate}
 C {lab_pin.sym} 580 700 0 1 {name=l_m9_b sig_type=std_logic lab=VDD}
-T {Vsg 0.65 V at 20 uA; L 1 um keeps the mirror gate small} 500 760 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 700 0 0 {name=M10 w=6u l=1u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {Vsg 0.51 V at 20 uA, room for M11 at 1.08 V} 500 760 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 700 0 0 {name=M10 w=32u l=2u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 670 0 1 {name=l_m10_s sig_type=std_logic lab=core_supply}
 C {lab_pin.sym} 1020 700 0 0 {name=l_m10_g sig_type=std_logic lab=pmos_gate}
 C {lab_pin.sym} 1060 730 0 1 {name=l_m10_d sig_type=std_logic lab=nmos_gate}
 C {lab_pin.sym} 1060 700 0 1 {name=l_m10_b sig_type=std_logic lab=VDD}
 T {matches M9} 980 760 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1520 700 0 0 {name=M11 w=6u l=1u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1520 700 0 0 {name=M11 w=32u l=2u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1540 670 0 1 {name=l_m11_s sig_type=std_logic lab=core_supply}
 C {lab_pin.sym} 1500 700 0 0 {name=l_m11_g sig_type=std_logic lab=pmos_gate}
 C {lab_pin.sym} 1540 730 0 1 {name=l_m11_d sig_type=std_logic lab=cascode_gate}
 C {lab_pin.sym} 1540 700 0 1 {name=l_m11_b sig_type=std_logic lab=VDD}
 T {matches M9, feeds the cascode bias} 1460 760 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 80 960 0 0 {name=M12 w=12u l=1u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 80 960 0 0 {name=M12 w=24u l=1u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 100 930 0 1 {name=l_m12_d sig_type=std_logic lab=nmos_gate}
 C {lab_pin.sym} 60 960 0 0 {name=l_m12_g sig_type=std_logic lab=cascode_gate}
 C {lab_pin.sym} 100 990 0 1 {name=l_m12_s sig_type=std_logic lab=reference_drain}
 C {lab_pin.sym} 100 960 0 1 {name=l_m12_b sig_type=std_logic lab=VSS}
 T {cascode, same as the output cascodes} 20 1020 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 560 960 0 0 {name=M13 w=4u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 960 0 0 {name=M13 w=8u l=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 580 930 0 1 {name=l_m13_d sig_type=std_logic lab=reference_drain}
 C {lab_pin.sym} 540 960 0 0 {name=l_m13_g sig_type=std_logic lab=nmos_gate}
 C {lab_pin.sym} 580 990 0 1 {name=l_m13_s sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 580 960 0 1 {name=l_m13_b sig_type=std_logic lab=VSS}
-T {unit device, W/L 2: moderate inversion, Vdsat near 0.15 V} 500 1020 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 960 0 0 {name=M14 w=16u l=2u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {unit device, W/L 4: Vdsat 0.19 V at tt} 500 1020 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 960 0 0 {name=M14 w=32u l=2u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 930 0 1 {name=l_m14_d sig_type=std_logic lab=pmos_gate}
 C {lab_pin.sym} 1020 960 0 0 {name=l_m14_g sig_type=std_logic lab=nmos_gate}
 C {lab_pin.sym} 1060 990 0 1 {name=l_m14_s sig_type=std_logic lab=resistor_top}
 C {lab_pin.sym} 1060 960 0 1 {name=l_m14_b sig_type=std_logic lab=VSS}
 T {K = 4 unit devices} 980 1020 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1520 960 0 0 {name=R1 w=1u l=24.4u model=rppd body=VSS b=0 m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1520 960 0 0 {name=R1 w=1u l=19.5u model=rppd body=VSS b=0 m=1 spiceprefix=X}
 C {lab_pin.sym} 1520 930 0 0 {name=l_r1_p sig_type=std_logic lab=resistor_top}
 C {lab_pin.sym} 1520 990 0 0 {name=l_r1_m sig_type=std_logic lab=VSS}
-T {6.4 kohm: 1/(2 beta R^2) = 20 uA at tt} 1460 1020 0 0 0.2 0.2 {}
+T {5.1 kohm: 20 uA at tt} 1460 1020 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 80 1220 0 0 {name=M15 w=3u l=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 100 1190 0 1 {name=l_m15_d sig_type=std_logic lab=cascode_gate}
 C {lab_pin.sym} 60 1220 0 0 {name=l_m15_g sig_type=std_logic lab=cascode_gate}
 C {lab_pin.sym} 100 1250 0 1 {name=l_m15_s sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 100 1220 0 1 {name=l_m15_b sig_type=std_logic lab=VSS}
-T {W/L 1/16 of the cascode: holds the unit devices near 0.25 V drain} 20 1280 0 0 0.2 0.2 {}
+T {W/L 1/32 of the cascode: unit drains near 0.28 V at tt} 20 1280 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 560 1220 0 0 {name=C1 w=36.5u l=36.5u model=cap_cmim m=1 spiceprefix=X}
 C {lab_pin.sym} 560 1190 0 0 {name=l_c1_c0 sig_type=std_logic lab=nmos_gate}
 C {lab_pin.sym} 560 1250 0 0 {name=l_c1_c1 sig_type=std_logic lab=VSS}
 T {2 pF keeps the sinks quiet; the replica charges it} 500 1280 0 0 0.2 0.2 {}
 T {OUTPUT SINKS} 0 1500 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 80 1660 0 0 {name=M16 w=12u l=1u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 80 1660 0 0 {name=M16 w=24u l=1u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 100 1630 0 1 {name=l_m16_d sig_type=std_logic lab=IOUT_LNA}
 C {lab_pin.sym} 60 1660 0 0 {name=l_m16_g sig_type=std_logic lab=cascode_gate}
 C {lab_pin.sym} 100 1690 0 1 {name=l_m16_s sig_type=std_logic lab=lna_middle}
 C {lab_pin.sym} 100 1660 0 1 {name=l_m16_b sig_type=std_logic lab=VSS}
 T {cascode: flat to 0.4 V at the pin} 20 1720 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 560 1660 0 0 {name=M17 w=4u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 1660 0 0 {name=M17 w=8u l=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 580 1630 0 1 {name=l_m17_d sig_type=std_logic lab=lna_middle}
 C {lab_pin.sym} 540 1660 0 0 {name=l_m17_g sig_type=std_logic lab=nmos_gate}
 C {lab_pin.sym} 580 1690 0 1 {name=l_m17_s sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 580 1660 0 1 {name=l_m17_b sig_type=std_logic lab=VSS}
 T {copy of M13, 1:1} 500 1720 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1660 0 0 {name=M18 w=12u l=1u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1660 0 0 {name=M18 w=24u l=1u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 1630 0 1 {name=l_m18_d sig_type=std_logic lab=IOUT_MIX}
 C {lab_pin.sym} 1020 1660 0 0 {name=l_m18_g sig_type=std_logic lab=cascode_gate}
 C {lab_pin.sym} 1060 1690 0 1 {name=l_m18_s sig_type=std_logic lab=mixer_middle}
 C {lab_pin.sym} 1060 1660 0 1 {name=l_m18_b sig_type=std_logic lab=VSS}
 T {cascode: flat to 0.4 V at the pin} 980 1720 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1520 1660 0 0 {name=M19 w=4u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1520 1660 0 0 {name=M19 w=8u l=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1540 1630 0 1 {name=l_m19_d sig_type=std_logic lab=mixer_middle}
 C {lab_pin.sym} 1500 1660 0 0 {name=l_m19_g sig_type=std_logic lab=nmos_gate}
 C {lab_pin.sym} 1540 1690 0 1 {name=l_m19_s sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1540 1660 0 1 {name=l_m19_b sig_type=std_logic lab=VSS}
 T {copy of M13, 1:1} 1460 1720 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 80 1920 0 0 {name=M20 w=12u l=1u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 80 1920 0 0 {name=M20 w=24u l=1u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 100 1890 0 1 {name=l_m20_d sig_type=std_logic lab=IOUT_LO}
 C {lab_pin.sym} 60 1920 0 0 {name=l_m20_g sig_type=std_logic lab=cascode_gate}
 C {lab_pin.sym} 100 1950 0 1 {name=l_m20_s sig_type=std_logic lab=lo_middle}
 C {lab_pin.sym} 100 1920 0 1 {name=l_m20_b sig_type=std_logic lab=VSS}
 T {cascode: flat to 0.4 V at the pin} 20 1980 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 560 1920 0 0 {name=M21 w=4u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 1920 0 0 {name=M21 w=8u l=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 580 1890 0 1 {name=l_m21_d sig_type=std_logic lab=lo_middle}
 C {lab_pin.sym} 540 1920 0 0 {name=l_m21_g sig_type=std_logic lab=nmos_gate}
 C {lab_pin.sym} 580 1950 0 1 {name=l_m21_s sig_type=std_logic lab=VSS}
@@ -157,7 +157,7 @@ C {lab_pin.sym} 60 2360 0 0 {name=l_m22_g sig_type=std_logic lab=sleep}
 C {lab_pin.sym} 100 2390 0 1 {name=l_m22_d sig_type=std_logic lab=start_sense}
 C {lab_pin.sym} 100 2360 0 1 {name=l_m22_b sig_type=std_logic lab=VDD}
 T {about 1 uA pull-up, loses to M23 once the core runs} 20 2420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 560 2360 0 0 {name=M23 w=4u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 2360 0 0 {name=M23 w=8u l=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 580 2330 0 1 {name=l_m23_d sig_type=std_logic lab=start_sense}
 C {lab_pin.sym} 540 2360 0 0 {name=l_m23_g sig_type=std_logic lab=nmos_gate}
 C {lab_pin.sym} 580 2390 0 1 {name=l_m23_s sig_type=std_logic lab=VSS}
@@ -188,19 +188,19 @@ C {lab_pin.sym} 60 3060 0 0 {name=l_m27_g sig_type=std_logic lab=replica_off}
 C {lab_pin.sym} 100 3090 0 1 {name=l_m27_d sig_type=std_logic lab=replica_supply}
 C {lab_pin.sym} 100 3060 0 1 {name=l_m27_b sig_type=std_logic lab=VDD}
 T {40 uA at the density of M8} 20 3120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 560 3060 0 0 {name=M28 w=12u l=1u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 560 3060 0 0 {name=M28 w=64u l=2u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 580 3030 0 1 {name=l_m28_s sig_type=std_logic lab=replica_supply}
 C {lab_pin.sym} 540 3060 0 0 {name=l_m28_g sig_type=std_logic lab=pmos_gate}
 C {lab_pin.sym} 580 3090 0 1 {name=l_m28_d sig_type=std_logic lab=replica_drain}
 C {lab_pin.sym} 580 3060 0 1 {name=l_m28_b sig_type=std_logic lab=VDD}
 T {2 x M10} 500 3120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 3060 0 0 {name=M29 w=24u l=1u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 3060 0 0 {name=M29 w=48u l=1u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 3030 0 1 {name=l_m29_d sig_type=std_logic lab=replica_drain}
 C {lab_pin.sym} 1020 3060 0 0 {name=l_m29_g sig_type=std_logic lab=cascode_gate}
 C {lab_pin.sym} 1060 3090 0 1 {name=l_m29_s sig_type=std_logic lab=replica_middle}
 C {lab_pin.sym} 1060 3060 0 1 {name=l_m29_b sig_type=std_logic lab=VSS}
 T {2 x M12, so the replica matches the core drain} 980 3120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1520 3060 0 0 {name=M30 w=8u l=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1520 3060 0 0 {name=M30 w=16u l=2u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1540 3030 0 1 {name=l_m30_d sig_type=std_logic lab=replica_middle}
 C {lab_pin.sym} 1500 3060 0 0 {name=l_m30_g sig_type=std_logic lab=nmos_gate}
 C {lab_pin.sym} 1540 3090 0 1 {name=l_m30_s sig_type=std_logic lab=VSS}

@@ -15,12 +15,12 @@ C {iopin.sym} -480 120 0 0 {name=p6 lab=IBIAS}
 C {iopin.sym} -480 160 0 0 {name=p7 lab=VDD}
 C {iopin.sym} -480 200 0 0 {name=p8 lab=VSS}
 T {BIAS AND SLEEP} 0 -160 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 80 0 0 0 {name=MREF l=0.5u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 80 0 0 0 {name=MREF l=1u w=32u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 100 -30 0 1 {name=l_mref_s sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 60 0 0 0 {name=l_mref_g sig_type=std_logic lab=IBIAS}
 C {lab_pin.sym} 100 30 0 1 {name=l_mref_d sig_type=std_logic lab=IBIAS}
 C {lab_pin.sym} 100 0 0 1 {name=l_mref_b sig_type=std_logic lab=VDD}
-T {8 fingers, low density for the bleeders} 20 60 0 0 0.2 0.2 {}
+T {L 1 um, as the feeds} 20 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 560 0 0 0 {name=MOFF l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 580 -30 0 1 {name=l_moff_s sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 540 0 0 0 {name=l_moff_g sig_type=std_logic lab=EN}
@@ -39,7 +39,7 @@ C {lab_pin.sym} 1500 0 0 0 {name=l_minvn_g sig_type=std_logic lab=EN}
 C {lab_pin.sym} 1540 30 0 1 {name=l_minvn_s sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1540 0 0 1 {name=l_minvn_b sig_type=std_logic lab=VSS}
 T {inverter, minimum} 1460 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 80 260 0 0 {name=MFEED l=0.5u w=32u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 80 260 0 0 {name=MFEED l=1u w=64u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 100 230 0 1 {name=l_mfeed_s sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 60 260 0 0 {name=l_mfeed_g sig_type=std_logic lab=IBIAS}
 C {lab_pin.sym} 100 290 0 1 {name=l_mfeed_d sig_type=std_logic lab=tail_gate}
@@ -57,7 +57,7 @@ C {lab_pin.sym} 1020 260 0 0 {name=l_mtailoff_g sig_type=std_logic lab=sleep}
 C {lab_pin.sym} 1060 290 0 1 {name=l_mtailoff_s sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1060 260 0 1 {name=l_mtailoff_b sig_type=std_logic lab=VSS}
 T {sleep pull-down, minimum} 980 320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1520 260 0 0 {name=MCMFEED l=0.5u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1520 260 0 0 {name=MCMFEED l=1u w=32u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1540 230 0 1 {name=l_mcmfeed_s sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1500 260 0 0 {name=l_mcmfeed_g sig_type=std_logic lab=IBIAS}
 C {lab_pin.sym} 1540 290 0 1 {name=l_mcmfeed_d sig_type=std_logic lab=input_bias}
@@ -69,10 +69,10 @@ C {lab_pin.sym} 60 520 0 0 {name=l_mcm_g sig_type=std_logic lab=input_bias}
 C {lab_pin.sym} 100 550 0 1 {name=l_mcm_s sig_type=std_logic lab=input_source}
 C {lab_pin.sym} 100 520 0 1 {name=l_mcm_b sig_type=std_logic lab=VSS}
 T {input pair density at the crossing} 20 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 560 520 0 0 {name=RCM w=0.50u l=19.19u model=rppd body=VSS b=0 m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 560 520 0 0 {name=RCM w=0.50u l=33.6u model=rppd body=VSS b=0 m=1 spiceprefix=X}
 C {lab_pin.sym} 560 490 0 0 {name=l_rcm_p sig_type=std_logic lab=input_source}
 C {lab_pin.sym} 560 550 0 0 {name=l_rcm_m sig_type=std_logic lab=VSS}
-T {0.2 V lift, room for the tail} 500 580 0 0 0.2 0.2 {}
+T {0.33 V lift at tt, room for the tail} 500 580 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 520 0 0 {name=MCMOFF l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 490 0 1 {name=l_mcmoff_d sig_type=std_logic lab=input_bias}
 C {lab_pin.sym} 1020 520 0 0 {name=l_mcmoff_g sig_type=std_logic lab=sleep}
@@ -102,19 +102,19 @@ C {lab_pin.sym} 100 1370 0 1 {name=l_minp_d sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 60 1400 0 0 {name=l_minp_g sig_type=std_logic lab=gate_p}
 C {lab_pin.sym} 100 1430 0 1 {name=l_minp_s sig_type=std_logic lab=tail}
 C {lab_pin.sym} 100 1400 0 1 {name=l_minp_b sig_type=std_logic lab=VSS}
-T {switches 2.9 mA within 0.4 V} 20 1460 0 0 0.2 0.2 {}
+T {switches 2.7 mA within 0.4 V} 20 1460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 560 1400 0 0 {name=MINN l=0.13u w=48u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 580 1370 0 1 {name=l_minn_d sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 540 1400 0 0 {name=l_minn_g sig_type=std_logic lab=gate_n}
 C {lab_pin.sym} 580 1430 0 1 {name=l_minn_s sig_type=std_logic lab=tail}
 C {lab_pin.sym} 580 1400 0 1 {name=l_minn_b sig_type=std_logic lab=VSS}
-T {switches 2.9 mA within 0.4 V} 500 1460 0 0 0.2 0.2 {}
+T {switches 2.7 mA within 0.4 V} 500 1460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1400 0 0 {name=MTAIL l=0.26u w=144u ng=72 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 1370 0 1 {name=l_mtail_d sig_type=std_logic lab=tail}
 C {lab_pin.sym} 1020 1400 0 0 {name=l_mtail_g sig_type=std_logic lab=tail_gate}
 C {lab_pin.sym} 1060 1430 0 1 {name=l_mtail_s sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1060 1400 0 1 {name=l_mtail_b sig_type=std_logic lab=VSS}
-T {72 fingers, 2.9 mA} 980 1460 0 0 0.2 0.2 {}
+T {72 fingers, 2.7 mA at tt} 980 1460 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1520 1400 0 0 {name=RLOADP w=4.00u l=1.32u model=rppd body=VSS b=0 m=1 spiceprefix=X}
 C {lab_pin.sym} 1520 1370 0 0 {name=l_rloadp_p sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1520 1430 0 0 {name=l_rloadp_m sig_type=std_logic lab=OUTP}

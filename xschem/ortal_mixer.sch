@@ -16,12 +16,12 @@ C {iopin.sym} -480 160 0 0 {name=p7 lab=IBIAS}
 C {iopin.sym} -480 200 0 0 {name=p8 lab=VDD}
 C {iopin.sym} -480 240 0 0 {name=p9 lab=VSS}
 T {BIAS AND SLEEP} 0 -160 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 80 0 0 0 {name=MREF l=0.5u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 80 0 0 0 {name=MREF l=1u w=32u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 100 -30 0 1 {name=l_mref_s sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 60 0 0 0 {name=l_mref_g sig_type=std_logic lab=IBIAS}
 C {lab_pin.sym} 100 30 0 1 {name=l_mref_d sig_type=std_logic lab=IBIAS}
 C {lab_pin.sym} 100 0 0 1 {name=l_mref_b sig_type=std_logic lab=VDD}
-T {density of the feed} 20 60 0 0 0.2 0.2 {}
+T {L 1 um, as the feed} 20 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 560 0 0 0 {name=MOFF l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 580 -30 0 1 {name=l_moff_s sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 540 0 0 0 {name=l_moff_g sig_type=std_logic lab=EN}
@@ -40,7 +40,7 @@ C {lab_pin.sym} 1500 0 0 0 {name=l_minvn_g sig_type=std_logic lab=EN}
 C {lab_pin.sym} 1540 30 0 1 {name=l_minvn_s sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1540 0 0 1 {name=l_minvn_b sig_type=std_logic lab=VSS}
 T {inverter, minimum} 1460 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 80 260 0 0 {name=MFEED l=0.5u w=20u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 80 260 0 0 {name=MFEED l=1u w=40u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 100 230 0 1 {name=l_mfeed_s sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 60 260 0 0 {name=l_mfeed_g sig_type=std_logic lab=IBIAS}
 C {lab_pin.sym} 100 290 0 1 {name=l_mfeed_d sig_type=std_logic lab=replica_gate}
@@ -92,7 +92,7 @@ T {TRANSCONDUCTOR} 0 1060 0 0 0.4 0.4 {}
 C {sg13g2_pr/cap_cmim.sym} 80 1220 0 0 {name=CRF w=36.51u l=36.51u model=cap_cmim m=1 spiceprefix=X}
 C {lab_pin.sym} 80 1190 0 0 {name=l_crf_c0 sig_type=std_logic lab=RF}
 C {lab_pin.sym} 80 1250 0 0 {name=l_crf_c1 sig_type=std_logic lab=rf_gate}
-T {10x the gate, 0.93 of the pin reaches it} 20 1280 0 0 0.2 0.2 {}
+T {10x the gate, 0.91 of the pin reaches it} 20 1280 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 560 1220 0 0 {name=RGATE w=0.50u l=19.19u model=rppd body=VSS b=0 m=1 spiceprefix=X}
 C {lab_pin.sym} 560 1190 0 0 {name=l_rgate_p sig_type=std_logic lab=replica_gate}
 C {lab_pin.sym} 560 1250 0 0 {name=l_rgate_m sig_type=std_logic lab=rf_gate}

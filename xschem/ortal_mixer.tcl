@@ -14,11 +14,11 @@ set ports {
 
 set sections {
   {BIAS AND SLEEP} {
-    MREF sg13_lv_pmos {l=0.5u w=16u ng=8} {D IBIAS G IBIAS S VDD B VDD} {density of the feed}
+    MREF sg13_lv_pmos {l=1u w=32u ng=16} {D IBIAS G IBIAS S VDD B VDD} {L 1 um, as the feed}
     MOFF sg13_lv_pmos {l=0.13u w=1u ng=1} {D IBIAS G EN S VDD B VDD} {sleep pull-up, minimum}
     MINVP sg13_lv_pmos {l=0.13u w=1u ng=1} {D sleep G EN S VDD B VDD} {inverter, minimum}
     MINVN sg13_lv_nmos {l=0.13u w=0.5u ng=1} {D sleep G EN S VSS B VSS} {inverter, minimum}
-    MFEED sg13_lv_pmos {l=0.5u w=20u ng=10} {D replica_gate G IBIAS S VDD B VDD} {1.25x, 25 uA into the replica}
+    MFEED sg13_lv_pmos {l=1u w=40u ng=20} {D replica_gate G IBIAS S VDD B VDD} {1.25x, 25 uA into the replica}
     MREPLICA sg13_lv_nmos {l=0.13u w=2u ng=1} {D replica_gate G replica_gate S replica_source B VSS}
       {one finger of the transconductor}
     RREPLICA rppd {w=1.00u l=11.49u} {P replica_source M VSS} {80x the degeneration}
@@ -31,7 +31,7 @@ set sections {
     MBLEEDOFF sg13_lv_pmos {l=0.13u w=1u ng=1} {D bleed_gate G EN S VDD B VDD} {sleep pull-up, minimum}
   }
   {TRANSCONDUCTOR} {
-    CRF cap_cmim {w=36.51u l=36.51u} {c0 RF c1 rf_gate} {10x the gate, 0.93 of the pin reaches it}
+    CRF cap_cmim {w=36.51u l=36.51u} {c0 RF c1 rf_gate} {10x the gate, 0.91 of the pin reaches it}
     RGATE rppd {w=0.50u l=19.19u} {P replica_gate M rf_gate} {20 ns with the coupling cap}
     MRF sg13_lv_nmos {l=0.13u w=160u ng=80} {D common G rf_gate S degeneration B VSS} {80 fingers, 2 mA, Vdsat 0.17 V}
     MBLEED sg13_lv_pmos {l=0.13u w=50u ng=50} {D common G bleed_gate S VDD B VDD}
