@@ -19,10 +19,17 @@ vlogic vdd_logic 0 {vdd}
 * 300 ns, so rx_en rises at 1072.6 ns and ready would at 1135.1 ns; ENABLE
 * falls at 1114 ns in between, with every block on and the switch closed.
 * The clock stops at that fall and restarts in its low phase at 2880 ns,
-* before ENABLE rises again at 3 us.
+* before ENABLE rises again at 3 us, 10 ns before an edge. After that clean
+* wake-up ENABLE falls once more at 4.8 us with the clock running, and rises
+* a third time 1.2 ns after the edge at 5791.35 ns, so the synchroniser
+* misses that edge and the wake-up takes up to one clock longer.
 .param t_first_rise=300n t_drop=1114n t_clock_restart=2880n t_second_rise=3000n
+.param t_second_fall=4800n t_third_rise=5792.5n t_end=7.6u
 .csparam t_drop_value={t_drop}
 .csparam t_second_value={t_second_rise}
+.csparam t_second_fall_value={t_second_fall}
+.csparam t_third_value={t_third_rise}
+.csparam t_end_value={t_end}
 vclk_free clk_free 0 pulse(0 {vdd} 10n 200p 200p {15.625n-200p} 31.25n)
 vclk_gate clk_gate 0 pwl(0 1 {t_drop} 1 {t_drop+200p} 0 {t_clock_restart} 0 {t_clock_restart+200p} 1)
 bclk clk_source 0 v=v(clk_free)*v(clk_gate)
@@ -30,7 +37,8 @@ rclk clk_source clk 50
 vreset reset_source 0 {vdd}
 rreset reset_source rst_n 50
 venable enable_source 0 pwl(0 0 {t_first_rise} 0 {t_first_rise+200p} {vdd} {t_drop} {vdd} {t_drop+200p} 0
-+ {t_second_rise} 0 {t_second_rise+200p} {vdd})
++ {t_second_rise} 0 {t_second_rise+200p} {vdd} {t_second_fall} {vdd} {t_second_fall+200p} 0
++ {t_third_rise} 0 {t_third_rise+200p} {vdd})
 renable enable_source enable 50
 
 xsequencer clk rst_n enable en_bias fast_charge en_lna en_mix en_lo rx_en ready vdd_logic 0 sequencer_harness
@@ -58,7 +66,7 @@ cifn_ref ifn_ref 0 1p
 .control
 set num_threads=1
 save v(ready) v(rx_en) v(xdut.xswitch.gate_rx) i(vbias_dut) i(vlna_dut) i(vmix_dut) i(vlo_dut) i(vbias_ref) i(vlna_ref) i(vmix_ref) i(vlo_ref)
-tran 0.2n 5.5u 0 1n
+tran 0.2n 7.6u 0 1n
 
 let dut_bias = -i(vbias_dut)
 let dut_lna = -i(vlna_dut)
@@ -103,10 +111,53 @@ else
   echo "no abort_sleep_ua: the drop did not find every block awake and ready low, or the switch stayed closed"
 end
 
-* SECOND WAKE-UP
+* SECOND WAKE-UP, ENABLE BEFORE A CLOCK EDGE
+* The blocks' currents after the abort are their sleep currents here.
+let sleep_bias = bias_after
+let sleep_lna = lna_after
+let sleep_mix = mix_after
+let sleep_lo = lo_after
+
+* A quarter of each block's typical current, below its least value at ss_cold.
+let floor_bias = 25u
+let floor_lna = 2.5m
+let floor_mix = 0.5m
+let floor_lo = 0.75m
+
 let ready_node = v(ready)
 let t_enable = t_second_value
-set wake_figure = rewake_us
+let t_window_end = t_second_fall_value
+set wake_figure = rewake_before_edge_us
+set window_name = before_edge
 .endc
 .include $ROOT/tb/measure/settle.spice
+
+.control
+let first_valid = wake_valid
+let first_us = wake_us
+
+* THIRD WAKE-UP, ENABLE JUST AFTER A CLOCK EDGE
+meas tran sleep_bias avg dut_bias from=5.5u to=5.78u
+meas tran sleep_lna avg dut_lna from=5.5u to=5.78u
+meas tran sleep_mix avg dut_mix from=5.5u to=5.78u
+meas tran sleep_lo avg dut_lo from=5.5u to=5.78u
+let t_enable = t_third_value
+let t_window_end = t_end_value
+set wake_figure = rewake_after_edge_us
+set window_name = after_edge
+.endc
+.include $ROOT/tb/measure/settle.spice
+
+.control
+* WORSE PHASE
+if first_valid and wake_valid
+  let rewake_us = first_us
+  if wake_us gt rewake_us
+    let rewake_us = wake_us
+  end
+  echo "rewake_us = $&rewake_us"
+else
+  echo "no rewake_us: a phase of ENABLE gave no wake-up figure"
+end
+.endc
 .end

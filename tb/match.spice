@@ -1,30 +1,9 @@
 Ortal switch and LNA input match
 .include $ROOT/spice/ortal_rx.spice
-
-* SUPPLIES AND CONTROLS
-* The whole front end is enabled, so the LNA is biased by the bias block and
-* loaded by the mixer, with the LO held static.
-vsupply vdd 0 {vdd}
-venable enable 0 {vdd}
-
-* ANTENNA PORT
-vport source 0 dc 0 ac 1
-rsource source ant 50
-rtransmit tx 0 50
-rlop lo_inp 0 50
-rlon lo_inn 0 50
-
-xdut ant tx lo_inp lo_inn ifp ifn enable 0 enable 0 enable enable enable vdd vdd vdd vdd 0 ortal_rx
-cifp ifp 0 1p
-cifn ifn 0 1p
+.include $ROOT/tb/front_end.spice
 
 .control
 set num_threads=1
-
-* M1 HEADROOM
-op
-let m1_margin_v = @n.xdut.xlna.xm1.nsg13_lv_nmos[vds] - @n.xdut.xlna.xm1.nsg13_lv_nmos[vdss]
-echo "m1_margin_v = $&m1_margin_v"
 
 * S11 OVER THE BAND
 save ant i(vport)

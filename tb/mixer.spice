@@ -9,9 +9,12 @@ VDDMIX vdd_mixer 0 {vdd}
 VDDLO vdd_lo 0 {vdd}
 VEN en 0 {vdd}
 
-* bias block stand-in
-IMIX ibias_mixer 0 20u
-ILO ibias_lo 0 20u
+* BIAS
+* The bias block feeds both cells as in the chain, and its LNA output sinks
+* into a diode of the LNA's input size.
+VDDBIAS vdd_bias 0 {vdd}
+xbias en 0 ibias_lna ibias_mixer ibias_lo vdd_bias 0 ortal_bias
+XMLNALOAD ibias_lna ibias_lna vdd_bias vdd_bias sg13_lv_pmos w=12u l=0.3u ng=2 m=1
 
 * LO SOURCES
 * Each square starts at its mean, halfway through an edge, so the operating point holds the
@@ -59,8 +62,7 @@ let rf_amplitude_mv = 1000 * rf_amplitude
 echo "rf_amplitude_mv = $&rf_amplitude_mv"
 
 tran 4p 500n 0 4p
-.include measure/ifbin.spice
-let mixer_gain_db = 20 * log10(if_amplitude / ac1.rf_amplitude)
+.include $ROOT/tb/measure/ifbin.spice
 
 * mean supply currents over the window
 let last = length(time) - 1
@@ -69,7 +71,13 @@ let lobuf_charge = integ(vddlo#branch)
 let mixer_current_ma = -1000 * mixer_charge[last] / time[last]
 let lobuf_current_ma = -1000 * lobuf_charge[last] / time[last]
 
-echo "mixer_gain_db = $&mixer_gain_db"
+* A tone under 1 uV at the pin gives no gain.
+if ac1.rf_amplitude gt 1u
+  let mixer_gain_db = 20 * log10(if_amplitude / ac1.rf_amplitude)
+  echo "mixer_gain_db = $&mixer_gain_db"
+else
+  echo "no mixer_gain_db: no tone at the RF pin"
+end
 echo "mixer_current_ma = $&mixer_current_ma"
 echo "lobuf_current_ma = $&lobuf_current_ma"
 .endc

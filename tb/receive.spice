@@ -42,24 +42,6 @@ cifn ifn 0 1p
 set num_threads=1
 save v(ifp) v(ifn) vbias#branch vlna#branch vmix#branch vlo#branch
 
-* HEADROOM AT THE OPERATING POINT
-op
-let margin_m1 = @n.xdut.xlna.xm1.nsg13_lv_nmos[vds] - @n.xdut.xlna.xm1.nsg13_lv_nmos[vdss]
-let margin_m2 = @n.xdut.xlna.xm2.nsg13_lv_nmos[vds] - @n.xdut.xlna.xm2.nsg13_lv_nmos[vdss]
-let margin_m3 = @n.xdut.xlna.xm3.nsg13_lv_nmos[vds] - @n.xdut.xlna.xm3.nsg13_lv_nmos[vdss]
-let margin_rf = @n.xdut.xmixer.xmrf.nsg13_lv_nmos[vds] - @n.xdut.xmixer.xmrf.nsg13_lv_nmos[vdss]
-let headroom = margin_m1
-if margin_m2 lt headroom
-  let headroom = margin_m2
-end
-if margin_m3 lt headroom
-  let headroom = margin_m3
-end
-if margin_rf lt headroom
-  let headroom = margin_rf
-end
-echo "headroom_margin_v = $&headroom"
-
 * ONE IF PERIOD FROM THE OPERATING POINT
 tran 4p 500n 0 4p
 .include $ROOT/tb/measure/ifbin.spice

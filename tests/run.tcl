@@ -79,6 +79,19 @@ proc figure {output name} {
   return ""
 }
 
+# Every value printed under a name, in order.
+proc figures {output name} {
+  set values {}
+  foreach line [split $output \n] {
+    if {[regexp "^\\s*${name}\\s*=\\s*(\[-+0-9.eE]+)\\s*$" $line -> value]} {
+      if {[string is double -strict $value]} {
+        lappend values $value
+      }
+    }
+  }
+  return $values
+}
+
 proc near {value expected tolerance} {
   expr {$value ne "" && abs($value - $expected) <= $tolerance}
 }

@@ -38,26 +38,54 @@ proc acceptance_stub {lna_transconductance switch_gate {bench acceptance}} {
     {.include $ROOT/tb/measure/settle.spice} ".include [file join $root tb measure settle.spice]"] $deck]
 }
 
-# four blocks asleep at 1 uA each
+# four blocks asleep at 1 uA each; the rewake after the edge is the later
 set output [run_kit_ngspice acceptance_stub_clean [acceptance_stub 8.33m RX_EN]]
 set abort [figure $output abort_sleep_ua]
+set early [figure $output rewake_before_edge_us]
+set late [figure $output rewake_after_edge_us]
 set rewake [figure $output rewake_us]
-check acceptance_stub_clean [expr {[near $abort 4.0 0.05] && [near $rewake 0.824 0.01]}] \
-  "abort_sleep_ua=$abort (expected 4.0), rewake_us=$rewake (expected 0.824)"
+check acceptance_stub_clean [expr {[near $abort 4.0 0.05] && [near $early 0.824 0.002]
+  && [near $late 0.844 0.002] && [near $rewake 0.844 0.002]}] \
+  "abort_sleep_ua=$abort (expected 4.0), rewake_us=$rewake from $early and $late (expected 0.844 from 0.824 and 0.844)"
 
-# an LNA that never woke
+# an LNA that never woke: no abort figure and no rewake figure
 set output [run_kit_ngspice acceptance_stub_lna_dead [acceptance_stub 1e-12 RX_EN]]
 set abort [figure $output abort_sleep_ua]
-check acceptance_stub_lna_dead [expr {$abort eq ""}] "abort_sleep_ua='$abort', expected none"
+set rewake [figure $output rewake_us]
+check acceptance_stub_lna_dead [expr {$abort eq "" && $rewake eq ""}] \
+  "abort_sleep_ua='$abort', rewake_us='$rewake', expected none"
 
 # a switch gate held high after the drop
 set output [run_kit_ngspice acceptance_stub_switch_closed [acceptance_stub 8.33m VDD]]
 set abort [figure $output abort_sleep_ua]
 check acceptance_stub_switch_closed [expr {$abort eq ""}] "abort_sleep_ua='$abort', expected none"
 
-# the wake-up bench on the same stub
+# ENABLE dropped after ready rose at 1135 ns
+set deck [with_params [acceptance_stub 8.33m RX_EN] {t_drop 1200n}]
+set output [run_kit_ngspice acceptance_stub_ready_high $deck]
+set abort [figure $output abort_sleep_ua]
+check acceptance_stub_ready_high [expr {$abort eq ""}] "abort_sleep_ua='$abort', expected none"
+
+# the wake-up bench on the same stub, the second phase the later
 set output [run_kit_ngspice wakeup_stub [acceptance_stub 8.33m RX_EN wakeup]]
 set sleep [figure $output sleep_ua]
+set early [figure $output wakeup_before_edge_us]
+set late [figure $output wakeup_after_edge_us]
 set wake [figure $output wakeup_us]
-check wakeup_stub [expr {[near $sleep 4.0 0.05] && [near $wake 0.824 0.01]}] \
-  "sleep_ua=$sleep (expected 4.0), wakeup_us=$wake (expected 0.824)"
+check wakeup_stub [expr {[near $sleep 4.0 0.05] && [near $early 0.824 0.002] && [near $late 0.844 0.002]
+  && [near $wake 0.844 0.002]}] \
+  "sleep_ua=$sleep (expected 4.0), wakeup_us=$wake from $early and $late (expected 0.844 from 0.824 and 0.844)"
+
+# the phases swapped, so the first is the later
+set deck [with_params [acceptance_stub 8.33m RX_EN wakeup] {t_first_rise 511.25n t_second_rise 3281.35n}]
+set output [run_kit_ngspice wakeup_stub_swapped $deck]
+set early [figure $output wakeup_before_edge_us]
+set late [figure $output wakeup_after_edge_us]
+set wake [figure $output wakeup_us]
+check wakeup_stub_swapped [expr {[near $early 0.844 0.002] && [near $late 0.824 0.002] && [near $wake 0.844 0.002]}] \
+  "wakeup_us=$wake from $early and $late (expected 0.844 from 0.844 and 0.824)"
+
+# an LNA that never woke gives no wake-up figure, though its copy is as dead
+set output [run_kit_ngspice wakeup_stub_lna_dead [acceptance_stub 1e-12 RX_EN wakeup]]
+set wake [figure $output wakeup_us]
+check wakeup_stub_lna_dead [expr {$wake eq ""}] "wakeup_us='$wake', expected none"

@@ -8,7 +8,8 @@ proc stubbed {bench stub} {
   global root
   set text [read_file [file join $root tb $bench.spice]]
   set text [string map [list {.include $ROOT/tb/measure/ifbin.spice} ".include [file join $root tb measure ifbin.spice]"] $text]
-  return [string map [list {.include $ROOT/spice/ortal_rx.spice} ".param vdd=1.2\n$stub"] $text]
+  set text [string map [list {.include $ROOT/spice/ortal_rx.spice} ".param vdd=1.2\n$stub"] $text]
+  return [string map [list {$ROOT} $root] $text]
 }
 
 # A 2 MHz differential IF of if_peak whatever the input, and a resistor on
@@ -64,3 +65,13 @@ foreach {name elements expected} {
   set s11 [figure $output s11_db]
   check $name [near $s11 $expected 0.01] "s11_db=$s11, expected $expected"
 }
+
+# A missing port current or an open antenna must give no S11.
+set deck [string map {"save ant i(vport)" "save ant"} [stubbed match [match_stub {"rant ANT VSS 50"}]]]
+set output [lindex [run_ngspice $deck match_no_current] 1]
+set s11 [figure $output s11_db]
+check match_no_current [expr {$s11 eq ""}] "s11_db='$s11', expected none"
+
+set output [lindex [run_ngspice [stubbed match [match_stub {"rant inner VSS 50"}]] match_open_antenna] 1]
+set s11 [figure $output s11_db]
+check match_open_antenna [expr {$s11 eq ""}] "s11_db='$s11', expected none"

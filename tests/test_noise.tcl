@@ -4,9 +4,10 @@
 # 10 log10(1 + T/290) with the source at 290 K, and its gain over half the
 # EMF is 20 log10(stub_gain).
 set noise_deck [read_file [file join $root tb noise.spice]]
+set noise_deck [string map [list {.include $ROOT/tb/front_end.spice} [read_file [file join $root tb front_end.spice]]] $noise_deck]
 
 proc noise_stub_deck {temperature gain {termination rterm}} {
-  global noise_deck
+  global noise_deck root
   set stub [join [list \
     ".param vdd=1.2" \
     ".temp $temperature" \
@@ -17,7 +18,8 @@ proc noise_stub_deck {temperature gain {termination rterm}} {
     "rifp IFP VSS 1k" \
     "rifn IFN VSS 1k" \
     ".ends ortal_rx"] \n]
-  return [string map [list {.include $ROOT/spice/ortal_rx.spice} $stub] $noise_deck]
+  set deck [string map [list {.include $ROOT/spice/ortal_rx.spice} $stub] $noise_deck]
+  return [string map [list {$ROOT} $root] $deck]
 }
 
 foreach {name temperature gain expected_nf expected_gain} {

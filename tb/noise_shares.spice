@@ -1,0 +1,33 @@
+Ortal switch and LNA noise shares by device
+.include $ROOT/spice/ortal_rx.spice
+.include $ROOT/tb/front_end.spice
+
+.control
+set num_threads=1
+
+* NOISE AT 2.44 GHZ
+* A save list would leave the noise plot empty, so everything is kept here.
+noise v(xdut.lna_out) vport lin 1 2.44e9 2.44e9 1
+let total = onoise_spectrum^2
+
+* SHARES OF THE OUTPUT NOISE
+* Device names are the schematic's, so this bench runs on the schematic only.
+* The M1 share is what the cancelling leaves of the common-gate device.
+let share_source = onoise_rsource^2/total
+let share_m1 = onoise_n.xdut.xlna.xm1.nsg13_lv_nmos^2/total
+let share_m2 = onoise_n.xdut.xlna.xm2.nsg13_lv_nmos^2/total
+let share_r_ret = onoise_n.xdut.xlna.xrreturn.nr1^2/total
+let share_rl = onoise_n.xdut.xlna.xrload.nr1^2/total
+let share_r1 = onoise_n.xdut.xlna.xr1.nr1^2/total
+let share_m3 = onoise_n.xdut.xlna.xm3.nsg13_lv_nmos^2/total
+let switch_devices = onoise_n.xdut.xswitch.xmseriesrx.nsg13_lv_nmos^2 + onoise_n.xdut.xswitch.xmseriestx.nsg13_lv_nmos^2
+let switch_devices = switch_devices + onoise_n.xdut.xswitch.xmshuntrx.nsg13_lv_nmos^2 + onoise_n.xdut.xswitch.xmshunttx.nsg13_lv_nmos^2
+let switch_devices = switch_devices + onoise_n.xdut.xswitch.xrgaterx.nr1^2 + onoise_n.xdut.xswitch.xrgatetx.nr1^2
+let switch_devices = switch_devices + onoise_n.xdut.xswitch.xrreturnrx.nr1^2
+let share_switch = switch_devices/total
+foreach part source m1 m2 r_ret rl r1 m3 switch
+  let share = share_{$part}
+  echo "share_$part = $&share"
+end
+.endc
+.end
