@@ -1,0 +1,26 @@
+Ortal T/R switch input match in receive
+
+* CONTROLS
+venable rx_en 0 {vdd}
+
+* PORTS
+vport source 0 dc 0 ac 1
+rsource source ant 50
+rreceive rx 0 50
+rtransmit tx 0 50
+
+xdut ant rx tx rx_en 0 0 ortal_trsw
+
+.control
+set num_threads=1
+
+* S11 OVER THE BAND
+save ant i(vport)
+ac lin 17 2.40e9 2.48e9
+let zin = v(ant)/(-i(vport))
+let gamma = (zin - 50)/(zin + 50)
+let s11 = db(gamma)
+let s11_db = vecmax(s11)
+echo "s11_db = $&s11_db"
+.endc
+.end
