@@ -9,13 +9,18 @@ XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1
 RTL := rtl/ortal_sequencer.sv rtl/ortal_sequencer_cosim.sv
 COSIM := build/rtl/ortal_sequencer_cosim.so
 CONFIGS := $(wildcard signoff/*.toml)
+DRAWN := ortal_trsw ortal_lna
+LAYOUTS := $(DRAWN:%=build/layout/%.gds) $(DRAWN:%=build/layout/%.extracted.spice)
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlist cosim receive test tests signoff
-all: netlist cosim receive
+.PHONY: all netlist cosim layout receive test tests signoff
+all: netlist cosim layout receive
 
 netlist: $(NETLISTS)
 
 cosim: $(COSIM)
+
+layout: $(LAYOUTS)
 
 # NETLISTS
 # xschem exits 0 on a missing symbol, so an empty subcircuit is refused here
@@ -29,6 +34,18 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 .PHONY: schematics
 schematics:
 	for cell in $(CELLS); do tclsh xschem/$$cell.tcl || exit 1; done
+
+# LAYOUT AND OWN EXTRACTION
+# Magic exits 0 after a Tcl error, so the scripts exit 1 themselves and the
+# outputs are checked here too.
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	cd build/layout && $(MAGIC) ../../layout/$*.tcl < /dev/null > $*.layout.log 2>&1 || { cat $*.layout.log; exit 1; }
+	@test -s $@ || { cat build/layout/$*.layout.log; echo "no GDS written for $*"; exit 1; }
+
+build/layout/%.extracted.spice: build/layout/%.gds build/xschem/%.spice layout/extract.tcl
+	cd build/layout && $(MAGIC) ../../layout/extract.tcl $* < /dev/null > $*.extract.log 2>&1 || { cat $*.extract.log; exit 1; }
+	@grep -q '^\.subckt $* ' $@ || { cat build/layout/$*.extract.log; echo "no extracted subcircuit $*"; exit 1; }
 
 # SEQUENCER LIBRARY FOR D_COSIM
 # vlnggen names its library after the first argument ending in .v, and with
@@ -44,13 +61,32 @@ $(COSIM): $(RTL)
 receive: netlist cosim
 	signoff sim signoff/ortal.toml receive --corner tt
 
+# CROSSINGS
+# Each block's shortest bench once at tt and the four crossings of the
+# configuration, outside CI. signoff sim runs the corners of one bench in
+# parallel, so the benches go one after another.
+CROSSING_BENCHES := match noise startup wakeup receive
+.PHONY: crossings
+crossings: netlist cosim
+	@mkdir -p build/crossings
+	@status=0; for bench in $(CROSSING_BENCHES); do \
+	  signoff sim signoff/ortal_crossings.toml $$bench > build/crossings/$$bench.log 2>&1 || status=1; \
+	  grep -v '^Not a sign-off' build/crossings/$$bench.log; \
+	done; exit $$status
+
+# TONE OFF AT SS_COLD
+# The pair of receive runs costs about 8 CPU minutes, so CI runs it at tt only.
+.PHONY: tone-off-cold
+tone-off-cold: netlist cosim
+	TONE_OFF_CORNERS=ss_cold tclsh tests/run.tcl test_receive_silent.tcl
+
 # TESTS AND SIGN-OFF
 test: tests signoff
 
-tests: netlist cosim
+tests: netlist cosim layout
 	tclsh tests/run.tcl
 
-signoff: netlist cosim
+signoff: netlist cosim layout
 	@status=0; for config in $(CONFIGS); do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  signoff run $$config || status=1; \

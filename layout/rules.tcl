@@ -226,6 +226,7 @@ proc read_gds {path} {
           }
           XY {dict set element xy $body}
           SNAME {dict set element sname [string trimright $body "\0"]}
+          STRING {dict set element string [string trimright $body "\0"]}
           COLROW {
             binary scan $body S* colrow
             dict set element colrow $colrow
@@ -251,8 +252,11 @@ proc read_gds {path} {
 }
 
 proc add_element {path cell element wanted} {
-  global cells
+  global cells labels
   set kind [dict get $element kind]
+  if {$kind eq "TEXT" && [dict exists $element string]} {
+    lappend labels($cell) [dict get $element string]
+  }
   if {$kind in {TEXT NODE BOX}} {
     return
   }
@@ -892,17 +896,45 @@ proc to_dbu {value_um dbu_um} {
   expr {round($units)}
 }
 
-# MAIN
-if {[llength $argv] != 2} {
-  fail "usage: tclsh rules.tcl GDS CELL"
+# Ports of a subcircuit in a SPICE netlist, with continuation lines joined.
+proc netlist_ports {path cell} {
+  if {![file isfile $path]} {
+    fail "no netlist $path"
+  }
+  set handle [open $path]
+  set text [regsub -all {\n\+} [read $handle] " "]
+  close $handle
+  foreach line [split $text \n] {
+    if {[string tolower [lindex $line 0]] eq ".subckt" && [lindex $line 1] eq $cell} {
+      return [lrange $line 2 end]
+    }
+  }
+  fail "$path has no subcircuit $cell"
 }
-lassign $argv gds_path top
+
+# MAIN
+# With a netlist, the layout measured must be the one it was extracted from,
+# so every port of the cell's subcircuit must be a label of its top cell.
+if {[llength $argv] ni {2 3}} {
+  fail "usage: tclsh rules.tcl GDS CELL ?NETLIST?"
+}
+lassign $argv gds_path top netlist_path
 if {![file isfile $gds_path]} {
   fail "no file $gds_path"
 }
 read_gds $gds_path
 if {![info exists cells($top)]} {
   fail "$gds_path has no structure $top"
+}
+if {$netlist_path ne ""} {
+  if {![info exists labels($top)]} {
+    set labels($top) {}
+  }
+  foreach port [netlist_ports $netlist_path $top] {
+    if {$port ni $labels($top)} {
+      fail "port $port of $top in $netlist_path is not a label of $top in $gds_path"
+    }
+  }
 }
 set shapes [flatten $top]
 foreach {name number} $layer_numbers {

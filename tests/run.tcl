@@ -111,7 +111,17 @@ proc with_params {text params} {
   return $text
 }
 
-foreach file [lsort [glob -nocomplain -directory $tests_dir test_*.tcl]] {
+# Test files named on the command line, or every one.
+if {$argc > 0} {
+  set files {}
+  foreach name $argv {
+    lappend files [file join $tests_dir $name]
+  }
+} else {
+  set files [lsort [glob -nocomplain -directory $tests_dir test_*.tcl]]
+}
+
+foreach file $files {
   puts "== [file tail $file]"
   if {[catch {source $file} error]} {
     incr failed

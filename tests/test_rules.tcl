@@ -138,3 +138,24 @@ set handle [open $lacking wb]
 puts -nonewline $handle [string map [list "\x12\x06lub_strip" "\x12\x06lub_strop"] $stream]
 close $handle
 rules_refused rules_missing_child $lacking lub_rotate
+
+# NETLIST CROSS-CHECK
+# The drawn switch against its own extraction, then against a netlist with a
+# port that the layout does not label, and against no netlist at all.
+set switch_gds [file join $root build layout ortal_trsw.gds]
+set switch_netlist [file join $root build layout ortal_trsw.extracted.spice]
+set status [catch {exec tclsh $rules_script $switch_gds ortal_trsw $switch_netlist 2>@1} output]
+set worst [figure $output lub_worst_um]
+check rules_netlist_ports [expr {$status == 0 && $worst ne ""}] "exit $status, lub_worst_um=$worst"
+
+set extra [file join $rules_folder extra_port.spice]
+set handle [open $extra w]
+puts $handle ".subckt ortal_trsw ANT RX TX RX_EN TX_EN VSS SPARE\n.ends"
+close $handle
+set status [catch {exec tclsh $rules_script $switch_gds ortal_trsw $extra 2>@1} output]
+set figures [regexp -all -line {^\s*\w+\s*=\s*[-+0-9.eE]+\s*$} $output]
+check rules_netlist_unlabelled_port [expr {$status != 0 && $figures == 0}] "exit $status, $figures figures"
+
+set status [catch {exec tclsh $rules_script $switch_gds ortal_trsw [file join $rules_folder none.spice] 2>@1} output]
+set figures [regexp -all -line {^\s*\w+\s*=\s*[-+0-9.eE]+\s*$} $output]
+check rules_netlist_missing [expr {$status != 0 && $figures == 0}] "exit $status, $figures figures"
