@@ -30,11 +30,6 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
 	@! grep -qi 'missing\|error' $@ || { echo "xschem netlist $@ has errors"; rm -f $@; exit 1; }
 
-# SCHEMATICS
-.PHONY: schematics
-schematics:
-	for cell in $(CELLS); do tclsh xschem/$$cell.tcl || exit 1; done
-
 # LAYOUT AND OWN EXTRACTION
 # Magic exits 0 after a Tcl error, so the scripts exit 1 themselves and the
 # outputs are checked here too.
