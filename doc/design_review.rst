@@ -16,7 +16,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who had no part
      - Headroom checked at the wrong corner. The constant-gm bias moves every I R drop as 1/(mu R), so drops are 1.4 to 1.5 times typical at ss_hot and 1.7 to 1.8 times at ff_hot and at the fast, hot, 1.08 V crossing. A common-gate branch with 0.35 V of drop on each side of M1 at tt leaves M1 in triode at ss_hot.
      - high
      - Resistor stacks are checked at ss_hot and ff_hot and gate-source stacks at ss_cold. Each branch fits 1.8 times its typical drops plus its saturation voltages in 1.08 V. PMOS bleeders carry part of the mixer switch current past the IF loads.
-     - receive prints headroom_margin_v (smallest Vds - Vdsat of M1, M2, M3 and the mixer transconductor) at every corner; conversion_gain, s11 and noise_figure run at ss_hot and ff_hot.
+     - The headroom rows of signoff/ortal_crossings.toml (M1, M2, M3, the mixer transconductor, the LO tail and the bias core) at tt and the four crossings, on the schematic; conversion_gain, s11 and noise_figure run at ss_hot and ff_hot.
    * - R2
      - The noise figure does not close with 5.5 mA in the LNA. With the DC return at X in the match, the chain reaches 5.6 to 6.2 dB at ss_hot against the 6 dB row.
      - high
@@ -61,7 +61,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who had no part
      - A typical V_X + I1 R1 of 0.6 V leaves M1 no drain-source voltage at the fast, hot, 1.08 V crossing, where drops grow by 1.8.
      - medium
      - The typical V_X + I1 R1 is held to (1.08 V - Vdsat1) / 1.8, about 0.5 V, and the LNA is run at that crossing.
-     - The project's own row m1_headroom_crossing (match bench at ff_hot with a 1.08 V supply).
+     - The own row cg_headroom of signoff/ortal_crossings.toml at the fast, hot, 1.08 V crossing (0.32 V of margin).
 
 Review of the mixer's bleeding
 ------------------------------
@@ -87,3 +87,116 @@ The mixer's bleeders moved from the IF nodes to the switches' common source duri
      - low
      - The datasheet, when written, carries a mixer line in the noise budget and states the chain noise figure as an estimate from .noise. Source degeneration of the bleeder (about 80 ohm, 0.1 V) would cut its noise current by about 40%.
      - The datasheet (pending).
+
+Review of the first landing
+---------------------------
+
+The first whole chain on the schematic was read as at a design review: the cells, the top, the benches, the sequencer and the CI log, with short single-corner runs of scratch copies to settle each case, and a scouting of the drawn core in Magic on scratch cells. The fixes below are what was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The input MIM's bottom-plate capacitance was missing from the schematic. Drawn as the generator allows, the 15 pF input capacitor adds 80 to 125 fF at X, and 110 fF at X moves S11 from -10.18 to -9.29 dB at tt.
+     - high
+     - LNA_L1_FIX
+     - s11, noise_figure and conversion_gain on the extracted core at the five corners, and lna_match on the extracted LNA.
+   * - L2
+     - The LO buffer's tail had 33 mV above saturation at tt and -3 mV at slow-hot-fast-passives, so the LO swing followed the supply.
+     - medium
+     - The input bias lift is 0.38 V at tt (RCM 20.7 kohm), and the feeds are 1 um long. The tail has 0.20 V of margin at tt and 0.041 V at slow-hot-fast-passives.
+     - lo_tail_headroom in signoff/ortal_crossings.toml at tt and the four crossings.
+   * - L3
+     - The bias core's M14 was 30 mV into triode and M11 at its edge at slow-hot-fast-passives, the unit devices at -5 mV at ss_cold, and block currents rose 12 to 27% from 1.08 to 1.32 V, which the locked corners never show.
+     - medium
+     - Core PMOS of 32 by 2 um, unit devices of W/L 4, cascodes of 24 by 1 um, and M32 cascoding M14, so the reference moves 1.9% from 1.08 to 1.32 V at ss_cold instead of 10%. LNA_L3_FIX The mixer's and LO buffer's mirrors are 1 um long, but their short signal devices see the supply at their drains, so their currents still follow it. The own rows judge S11 and the noise figure at both supplies.
+     - Headroom rows of signoff/ortal_crossings.toml; the own rows s11_both_supplies and noise_figure_both_supplies run the match and noise benches at 1.08 and 1.32 V at every corner.
+   * - L4
+     - RX floated in sleep and kicked the LNA at rx_en, leaving 16 ns of margin to ready at tt.
+     - medium
+     - RRETURNRX, 2.9 kohm from RX to VSS in the switch, recharges the input capacitor in 45 ns. It costs 0.07 dB of noise figure at tt.
+     - The wakeup bench prints each block's settling time and ready for both ENABLE phases. At tt the mixer settles 58 ns before ready (schematic, signoff sim wakeup at tt).
+   * - L5
+     - The wake-up figure passed with a block that never woke, because the operating-point copy is the same netlist.
+     - high
+     - The settling finder prints no figure unless each block ends above ten times its own sleep current and above a quarter of its typical hand-calculated current (bias 25 uA, LNA 2.5 mA, mixer 0.5 mA, LO buffer 0.75 mA), in wakeup and in both rewakes of acceptance.
+     - tests/test_settle.tcl (a block dead in both copies, one under its floor, one just over it) and the stub cases wakeup_stub_lna_dead and acceptance_stub_lna_dead in tests/test_acceptance.tcl.
+   * - L6
+     - Wake-up was timed at one phase of ENABLE to the clock, 10 ns before an edge.
+     - low
+     - Both benches wake a second time with ENABLE 1.2 ns after an edge, after a sleep of about 1 us, and the worse wake-up is the figure. At tt it is 20 ns later than the first.
+     - wakeup, function and function_typical at every corner; the stub cases wakeup_stub and wakeup_stub_swapped check the worse is taken in both orders.
+   * - L7
+     - The start-up bench loaded the bias with PMOS stand-ins and compared one output, and the mixer bench fed its cells from ideal 20 uA sinks.
+     - medium
+     - The start-up bench loads each bias output with its real block (LNA, mixer and LO buffer) and prints a ratio for each. The mixer bench is fed by ortal_bias.
+     - bias_startup at every corner, tests/test_startup.tcl with three outputs of known ratio.
+   * - L8
+     - The documents claimed coverage that the runs did not give.
+     - low
+     - The README and this table say what each run covers. The mixer bench is read by no row, so signoff does not run it, and the README says so.
+     - This table and the README.
+   * - L9
+     - Measurement tests were missing: S11 with a missing or garbled input, sleep current beyond a clean stub, the abort with ready already high, the tone-off pair at ss_cold.
+     - low
+     - Cases match_no_current and match_open_antenna, wakeup_stub_lna_dead, acceptance_stub_ready_high, and make tone-off-cold for the pair at ss_cold, which costs about 8 CPU minutes and stays out of CI.
+     - tests/test_benches.tcl, tests/test_acceptance.tcl, and the tone-off-cold run recorded in the README.
+   * - L10
+     - Sizing comments that did not hold, and an own row at a crossing that guarded little.
+     - low
+     - Every sizing comment was checked against the operating point and corrected, and the crossing rows are aimed at the tight branches (LO tail, mixer transconductor, bias M11, M14 and units).
+     - The schematics and signoff/ortal_crossings.toml.
+   * - L11
+     - The switch compresses near +2 dBm, as the off arm's devices conduct once ANT swings below about -0.4 V.
+     - low
+     - No receive row needs more. The datasheet will state it, and a transmit path needs biased or stacked arms.
+     - The datasheet (pending).
+   * - L12
+     - Schematics were typed out by a schematic writer as grids joined by labels.
+     - medium
+     - Every leaf cell is drawn in xschem by its topology, with wires. netgen matched each drawn cell against the typed-out netlist before any change, and the writer and its test were deleted.
+     - The schematics themselves.
+
+Review of the plan for the drawn core
+-------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - Extraction writes one device per finger, so an extracted receive run costs about four times the schematic's CPU and CI would need about 380 CPU minutes.
+     - high
+     - layout/extract.tcl extracts capacitance with Magic and merges each device's fingers into one instance with w and ng, and the drawn cells are signed off on it through the extracted key.
+     - The CPU table in the README, measured in CI.
+   * - P2
+     - Headroom and noise-share figures name schematic devices and fail on an extracted netlist.
+     - medium
+     - The binding benches read node voltages only. Headroom and noise shares moved to signoff/ortal_crossings.toml on the schematic.
+     - The headroom and noise_cancelling rows of that configuration, and the shares recorded at tt.
+   * - P3
+     - A 5 pF input capacitor uses up the S11 margin.
+     - medium
+     - The input capacitor stays near 15 pF as a 4 by 4 array of 25 um units with nothing under it.
+     - s11 and lna_match on the extracted LNA.
+   * - P4
+     - lna_match cannot pass if the bias and mixer are cells of its configuration.
+     - medium
+     - signoff/ortal_lna.toml lists ortal_lna alone, and its deck includes the built netlists of ortal_bias, ortal_mixer and ortal_lobuf.
+     - lna_match.
+   * - P5
+     - A crossing case cannot be kept as a row of ortal.toml, since a row's at reaches vdd and temp but not the passives.
+     - medium
+     - signoff/ortal_crossings.toml, of kind models on the schematic, with tt and the four crossings as corners, holds the headroom rows. make crossings runs match, noise, startup, wakeup and receive there once, outside CI.
+     - Those rows in CI, and doc/crossings.rst.

@@ -42,6 +42,15 @@ A 4x replica kicked the mirror gates at its release
 Start-up was slow
   Cause: with L = 2 um PMOS the mirror gate carried 1.3 pF, which a 0.3 by 1 um start-up device took about 40 ns to pull down. Fix: L = 1 um PMOS and a 1 by 0.5 um start-up device.
 
+M11 and M14 left saturation at slow-hot-fast-passives
+  Cause: 6 by 1 um core PMOS took 0.76 V of the 1.08 V supply, and the units' Vdsat was 0.225 V at ss_cold, so M14 sat 30 mV in triode at that crossing and the units 7 mV at ss_cold (headroom bench, signoff/ortal_crossings.toml). Fix: core PMOS of 32 by 2 um, unit devices of W/L 4 with R1 shortened to keep 20 uA, and cascodes of 24 by 1 um.
+
+A weaker cascode bias only moved the loss from the units to M11
+  Cause: the units' margin plus M11's is fixed by the supply less M11's Vdsat, M12's Vgs and the units' Vdsat, whatever M15's size, so a 2 by 6 um M15 gave the units 0.10 V at ss_cold and M11 -0.11 V at slow-hot-fast-passives. Fix: a wider M12 and units of lower Vdsat raised that sum, and M15 stays 3 by 4 um.
+
+The reference current followed the supply by 10%
+  Cause: M14's drain sat on the PMOS mirror gate and moved with the supply, while M13 sat under its cascode, so the effective K moved, and from 1.08 to 1.32 V at ss_cold the reference went from 13.3 to 14.7 uA. Core PMOS of 2 um instead of 1 um did not move it. Fix: M32 cascodes M14 from the same gate line as M12, and R1 is 17.8 um long to keep 20 uA at tt. The reference now moves 1.9% over the supply at ss_cold (12.9 to 13.1 uA), but its spread over the corners grew, to 29.8 uA at slow-hot-fast-passives, where M11 keeps 0.039 V.
+
 Mixer and LO buffer
 -------------------
 
@@ -66,8 +75,41 @@ A 1 mA bleeder at the common node took 16% of the RF current
 Narrower switches did not win back the gain
   Cause: the loss at the common node was not capacitive, and narrower switches need more of the small LO swing to commutate. Fix: the switches stay at 96 um.
 
+The LO buffer's tail had 3 mV too little at slow-hot-fast-passives
+  Cause: the 0.2 V lift of the input bias shrinks with the bias current, and the tail sat at 33 mV of margin at tt and -3 mV at that crossing. Fix: the lift is 0.38 V at tt (RCM 40 um long). The margin is 0.20 V at tt and 0.041 V at the crossing, where the tail carries 3.6 mA at its slow, hot Vdsat.
+
+Longer mirrors did not stop the block currents following the supply
+  Cause: the mixer transconductor and the LO tail are short devices whose drains see the supply, so from 1.08 to 1.32 V at ss_cold their currents rise 24% and 18% with 1 um feed mirrors, against 27% and 22% with 0.5 um. Fix: none in the circuit. The own rows run S11 and the noise figure at both supplies at every corner.
+
 Benches
 -------
 
 The abort figure could pass with a block that never woke
   Cause: the acceptance bench judged each block on at the drop against half its operating-point current, and the operating-point copy is the same circuit, so a block dead in both copies passed, and the figure was the total current averaged after the drop. Found by the stub test of the acceptance bench (tests/test_acceptance.tcl). Fix: each block must also draw more than ten times its own current after the drop, and the figure is the sum of the four block averages from 2.0 to 2.8 us.
+
+The wake-up figure passed with a block that never woke
+  Cause: the operating-point copy is the same netlist, so a block dead in both copies sat in band. Fix: the settling finder prints no figure unless each block ends above ten times its sleep current and above a quarter of its typical current.
+
+The settling finder took a missing value for a pass
+  Cause: ngspice's control language substitutes {$block} in a let but not in an if condition, which then read no vector and let the check pass with a warning. Fix: each value is copied by a let first, from a sentinel of -1 A, so a failed copy fails the check.
+
+The second wake-up read the LO buffer's sleep current as missing
+  Cause: the LO buffer asleep drew -0.4 nA in the transient, under the sentinel test of zero. Fix: only the -1 A sentinel counts as missing.
+
+T/R switch layout
+-----------------
+
+A Metal2 notch at the gate stubs
+  Cause: a stub landing between two gate contacts on the generator's gate bar left a 0.105 um notch (M2.b). Fix: each stub is centred on one finger's contact, and MSHUNTTX moved 0.22 um so one riser lands on contacts in both rows.
+
+EXTBlock missing from the GDS
+  Cause: Magic writes rppd without it, its mask hints gave wrong coordinates, and reloading the GDS in the kit's GDS-style technology dropped the contacts and pins. Fix: the layout script writes the boxes straight into the GDS's top structure.
+
+The own extraction lost the resistors
+  Cause: extracting the hierarchy lost every rppd, since EXTBlock sits only in the top cell, and put all junction areas on one finger. Fix: each subcell is flattened as it is read (gds flatglob on each structure name).
+
+Magic hides Tcl errors
+  Cause: it exits 0 after a Tcl error. Fix: the layout and extraction scripts catch their errors and exit 1, and make checks their outputs.
+
+A finger-by-finger netlist reads S11 0.6 dB worse
+  Cause: the kit adds its fringe term cfrw/ng once per finger when a device is split into ng=1 instances, 19 fF on the 100 um series device. Not a fault of the layout. The merged extraction carries it once, as the schematic does.

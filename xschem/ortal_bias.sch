@@ -34,7 +34,8 @@ T {matches M9} 150 -316 0 0 0.2 0.2 {}
 T {matches M9
 feeds the cascode bias} 470 -316 0 0 0.2 0.2 {}
 T {K = 4 unit devices} -170 -76 0 0 0.2 0.2 {}
-T {5.1 kohm
+T {cascode as M12, K holds over supply} -90 -196 0 0 0.2 0.2 {}
+T {4.7 kohm
 20 uA at tt} -165 50 0 0 0.2 0.2 {}
 T {discharges 2 pF
 in under 10 ns} -330 104 0 0 0.2 0.2 {}
@@ -161,7 +162,10 @@ N -240 -360 -220 -360 {lab=pmos_gate}
 N -180 -300 80 -300 {lab=pmos_gate}
 N 80 -300 80 -360 {lab=pmos_gate}
 N 80 -360 100 -360 {lab=pmos_gate}
-N -180 -300 -180 -150 {lab=pmos_gate}
+N -180 -300 -180 -240 {lab=pmos_gate}
+N -180 -180 -180 -150 {lab=m14_drain}
+N -240 -210 -220 -210 {lab=cascode_gate}
+N -180 -210 -100 -210 {lab=VSS}
 N -340 -120 -220 -120 {lab=nmos_gate}
 N -340 30 -340 -120 {lab=nmos_gate}
 N -180 -120 -100 -120 {lab=VSS}
@@ -277,7 +281,7 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 440 -360 0 0 {name=M11 w=32u l=2u ng=8 m=1 model=
 C {sg13g2_pr/sg13_lv_nmos.sym} 120 -120 0 0 {name=M12 w=24u l=1u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 120 60 0 0 {name=M13 w=8u l=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -200 -120 0 0 {name=M14 w=32u l=2u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/rppd.sym} -180 0 0 0 {name=R1 w=1u l=19.5u model=rppd body=VSS b=0 m=1 value=5.11k spiceprefix=X}
+C {sg13g2_pr/rppd.sym} -180 0 0 0 {name=R1 w=1u l=17.8u model=rppd body=VSS b=0 m=1 value=4.67k spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 440 60 0 0 {name=M15 w=3u l=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 320 150 0 0 {name=C1 w=36.5u l=36.5u model=cap_cmim m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 -120 0 0 {name=M16 w=24u l=1u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -342,3 +346,7 @@ C {lab_wire.sym} 900 -10 0 0 {name=l42 sig_type=std_logic lab=replica_middle}
 C {lab_wire.sym} 1420 -10 0 0 {name=l43 sig_type=std_logic lab=lna_middle}
 C {lab_wire.sym} 1720 -10 0 0 {name=l44 sig_type=std_logic lab=mixer_middle}
 C {lab_wire.sym} 2020 -10 0 0 {name=l45 sig_type=std_logic lab=lo_middle}
+C {sg13g2_pr/sg13_lv_nmos.sym} -200 -210 0 0 {name=M32 w=96u l=1u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -240 -210 0 0 {name=l46 sig_type=std_logic lab=cascode_gate}
+C {lab_pin.sym} -100 -210 0 1 {name=l47 sig_type=std_logic lab=VSS}
+C {lab_wire.sym} -180 -165 0 0 {name=l48 sig_type=std_logic lab=m14_drain}

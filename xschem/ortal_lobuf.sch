@@ -20,7 +20,7 @@ minimum} -350 224 0 0 0.2 0.2 {}
 T {1x, 20 uA} -210 -356 0 0 0.2 0.2 {}
 T {input pair density
 at the crossing} -190 -56 0 0 0.2 0.2 {}
-T {0.33 V lift at tt
+T {0.38 V lift at tt
 room for the tail} -310 50 0 0 0.2 0.2 {}
 T {sleep pull-down
 minimum} -50 224 0 0 0.2 0.2 {}
@@ -176,7 +176,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} -540 -100 0 0 {name=MTAILREF l=0.26u w=2u ng=1 m=
 C {sg13g2_pr/sg13_lv_nmos.sym} -380 180 0 0 {name=MTAILOFF l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} -240 -400 0 0 {name=MCMFEED l=1u w=32u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -240 -100 0 0 {name=MCM l=0.13u w=0.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/rppd.sym} -220 0 0 1 {name=RCM w=0.50u l=33.6u model=rppd body=VSS b=0 m=1 value=17.4k spiceprefix=X}
+C {sg13g2_pr/rppd.sym} -220 0 0 1 {name=RCM w=0.50u l=40u model=rppd body=VSS b=0 m=1 value=20.7k spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -80 180 0 0 {name=MCMOFF l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 320 -40 0 0 {name=CINP w=11.55u l=11.55u model=cap_cmim m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 940 -200 0 1 {name=CINN w=11.55u l=11.55u model=cap_cmim m=1 spiceprefix=X}
