@@ -32,12 +32,12 @@ T {3x the pair gate
 swing 0.45 V} 830 -160 0 0 0.2 0.2 {}
 T {5 ns with the
 coupling cap} 1035 -50 0 0 0.2 0.2 {}
-T {switches 2.7 mA
+T {switches 2.8 mA
 within 0.4 V} 610 44 0 0 0.2 0.2 {}
-T {switches 2.7 mA
+T {switches 2.8 mA
 within 0.4 V} 1250 44 0 0 0.2 0.2 {}
 T {72 fingers
-2.7 mA at tt} 1010 184 0 0 0.2 0.2 {}
+2.8 mA at tt} 1010 184 0 0 0.2 0.2 {}
 T {0.3 V swing, 20 ps
 with the switches} 615 -460 0 0 0.2 0.2 {}
 T {0.3 V swing, 20 ps
