@@ -33,8 +33,8 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 # LAYOUT AND OWN EXTRACTION
 # Magic exits 0 after a Tcl error, so the scripts exit 1 themselves and the
 # outputs are checked here too.
-build/layout/%.gds: layout/%.tcl
-	@mkdir -p build/layout
+build/layout/%.gds: layout/%.tcl layout/extblock.tcl
+	@mkdir -p build/layout && rm -f $@
 	cd build/layout && $(MAGIC) ../../layout/$*.tcl < /dev/null > $*.layout.log 2>&1 || { cat $*.layout.log; exit 1; }
 	@test -s $@ || { cat build/layout/$*.layout.log; echo "no GDS written for $*"; exit 1; }
 
