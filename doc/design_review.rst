@@ -105,7 +105,7 @@ The first whole chain on the schematic was read as at a design review: the cells
    * - L1
      - The input MIM's bottom-plate capacitance was missing from the schematic. Drawn as the generator allows, the 15 pF input capacitor adds 80 to 125 fF at X, and 110 fF at X moves S11 from -10.18 to -9.29 dB at tt.
      - high
-     - LNA_L1_FIX
+     - Every MIM is drawn in the schematic as the layout's units of 25 or 26 um (CINPUT 16 units for 15 pF, CGATE1 4, CGATE2 8, CGATE3 2), with nothing under CINPUT. The plate capacitance comes from the extraction, which the chain's rows simulate, and the LNA's estimated wire loads are gone. The drawn LNA adds 943 fF of wiring, and S11 goes from -10.39 dB on the schematic to -9.83 dB extracted at tt.
      - s11, noise_figure and conversion_gain on the extracted core at the five corners, and lna_match on the extracted LNA.
    * - L2
      - The LO buffer's tail had 33 mV above saturation at tt and -3 mV at slow-hot-fast-passives, so the LO swing followed the supply.
@@ -115,7 +115,7 @@ The first whole chain on the schematic was read as at a design review: the cells
    * - L3
      - The bias core's M14 was 30 mV into triode and M11 at its edge at slow-hot-fast-passives, the unit devices at -5 mV at ss_cold, and block currents rose 12 to 27% from 1.08 to 1.32 V, which the locked corners never show.
      - medium
-     - Core PMOS of 32 by 2 um, unit devices of W/L 4, cascodes of 24 by 1 um, and M32 cascoding M14, so the reference moves 1.9% from 1.08 to 1.32 V at ss_cold instead of 10%. LNA_L3_FIX The mixer's and LO buffer's mirrors are 1 um long, but their short signal devices see the supply at their drains, so their currents still follow it. The own rows judge S11 and the noise figure at both supplies.
+     - Core PMOS of 32 by 2 um, unit devices of W/L 4, cascodes of 24 by 1 um, and M32 cascoding M14, so the reference moves 1.9% from 1.08 to 1.32 V at ss_cold instead of 10%. The LNA's PMOS mirrors are 0.6 um long, which takes M2's own part of its supply sensitivity from 12% to 9.5% at ss_cold (1 um delayed the LNA's wake-up by 74 ns). The mixer's and LO buffer's mirrors are 1 um long, but their short signal devices see the supply at their drains, so their currents still follow it. The own rows judge S11 and the noise figure at both supplies.
      - Headroom rows of signoff/ortal_crossings.toml; the own rows s11_both_supplies and noise_figure_both_supplies run the match and noise benches at 1.08 and 1.32 V at every corner.
    * - L4
      - RX floated in sleep and kicked the LNA at rx_en, leaving 16 ns of margin to ready at tt.

@@ -96,6 +96,36 @@ The settling finder took a missing value for a pass
 The second wake-up read the LO buffer's sleep current as missing
   Cause: the LO buffer asleep drew -0.4 nA in the transient, under the sentinel test of zero. Fix: only the -1 A sentinel counts as missing.
 
+LNA layout
+----------
+
+The MIM array landed 27 um off its place
+  Cause: the kit's cap_cmim generator puts an array's centre (2 - n)/2 unit pitches off its origin, so the 4 by 4 input array sat over other devices. Fix: the placement offsets each array by that amount.
+
+LVS saw M3 as five devices
+  Cause: the MOS generator leaves its source and drain fingers unstrapped, and vias outside a shortened Metal3 strap split M3 (LVS found 14 NMOS against 10). Fix: straps that span the whole device.
+
+Metal1 rails too close to the guard rings
+  Cause: the wide rails merged with the rings sat 0.19 um from the gate bars (M1.b, M1.e). Fix: the rails run 0.26 um below the rings with narrow links at the corners.
+
+Gate bars of the 0.6 um PMOS too close to their columns
+  Cause: with conn_gates the gate's Metal2 bar ends 0.15 um from the source and drain columns, 96 errors of M2.b. Fix: conn_gates 0, wider gate contacts for M2.d, and the gates joined on Metal3.
+
+Metal5 and TopMetal1 bars beside the MIM plates
+  Cause: bars 0.25 um from the plates broke M5.f (0.6 um beside a wide plate) and TM1.b (1.64 um). Fix: the bars keep their distance and each tab is reached by a link.
+
+Cuts painted the size of their metal
+  Cause: metal ending flush with its cuts broke the end-cap rules and the TopVia1 enclosure. Fix: the metals grow past the cuts and TopVia1 sits 0.42 um inside.
+
+The layout costs 0.6 dB of S11 in the chain
+  Cause: the drawn cell adds 943 fF of wiring capacitance, spread over X, Y, GATE_M2, GATE_M3 and OUT, with no net dominant. Each costs 0.2 to 0.4 dB of gain, and S11 goes from -10.39 dB on the schematic to -9.83 dB extracted at tt. Turning CINPUT or CGATE3 did not help. Not fixed: every corner keeps more than 2.5 dB of margin.
+
+One-finger instances read S11 1.4 dB worse than merged ones
+  Cause: signoff's own extraction writes each finger as an instance of ng=1, and the kit's model adds its fringe and junction terms per instance, so with the same 943 fF of wiring lna_match reads -8.30 dB at ff_hot against -9.69 dB with fingers merged. The merged extraction models the fingers as the schematic does, and the drawn cells are signed off on it.
+
+Longer LNA mirrors slowed the wake-up
+  Cause: 1 um PMOS mirrors would raise the IBIAS gate capacitance 13 times and delay the LNA's settling by 74 ns at ss_cold. Fix: 0.6 um, which takes M2's own share of its supply sensitivity from 12% to 9.5% at ss_cold.
+
 T/R switch layout
 -----------------
 
