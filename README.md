@@ -16,24 +16,45 @@ LO_INP, LO_INN ---------------------------[ortal_lobuf]-- EN_LO
 
 ## Results
 
-Every figure below comes from the schematic, with the kit's junction areas and estimated wire loads, and none yet from an extracted layout. All come from the run `signoff run signoff/ortal.toml` in CI of commit 07555a2 (2026-12-25), over the five locked corners: tt (1.2 V, 27 C), ss_cold and ss_hot (1.08 V, -40 and 85 C, resistors and capacitors wcs), ff_cold and ff_hot (1.32 V, -40 and 85 C, bcs).
+Conversion gain, S11 and the noise figure are simulated with the T/R switch and the LNA from their extracted layouts (capacitance only, with each device's fingers merged, see below) and the mixer, LO buffer and bias from their schematics, with the kit's junction areas and estimated wire loads between the blocks. signoff's table labels these "on the schematic", since part of the chain is. Every other figure comes from the same netlists. All come from `.ci/run` on a clean clone of commit 076e66b (2026-12-25), over the five locked corners: tt (1.2 V, 27 C), ss_cold and ss_hot (1.08 V, -40 and 85 C, resistors and capacitors wcs), ff_cold and ff_hot (1.32 V, -40 and 85 C, bcs).
 
 | Row | Specification | Worst (corner) | Typical | Status |
 |---|---|---|---|---|
-| Wake-up, ENABLE to ready with every block current within 2% | 2 us or less | 0.824 us (ss_cold) | 0.824 us | met on the schematic, and the 1 us stretch too |
-| Conversion gain, antenna to IF | 10 dB or more | 16.9 dB (ss_cold) | 18.4 dB | met on the schematic; binds on the extracted core, not drawn yet |
-| S11, 2.40 to 2.48 GHz | -7 dB or less | -9.9 dB (ff_hot) | -10.2 dB | met on the schematic; binds on the extracted core, not drawn yet |
-| Noise figure, switch and LNA at 2.44 GHz | 6 dB or less | 5.14 dB (ss_hot) | 4.30 dB | met on the schematic; the 4.5 dB stretch is missed at ss_hot and ff_hot |
+| Wake-up, ENABLE to ready with every block current within 2%, worse of two ENABLE phases | 2 us or less | 0.844 us (ss_cold) | 0.844 us | met, and the 1 us stretch too |
+| Conversion gain, antenna to IF | 10 dB or more | 16.5 dB (ss_cold) | 18.2 dB | met, switch and LNA extracted |
+| S11, 2.40 to 2.48 GHz | -7 dB or less | -9.48 dB (ss_cold) | -9.83 dB | met, switch and LNA extracted |
+| Noise figure, switch and LNA at 2.44 GHz | 6 dB or less | 5.23 dB (ss_hot) | 4.47 dB | met, switch and LNA extracted; the 4.5 dB stretch is missed at ss_hot and ff_hot (4.82 dB) |
 | IIP3 of the chain, model | -16 dBm or more | | | not measured: the model is not built yet |
-| Active power, typical | 24 mW or less | | 18.2 mW | met on the schematic |
-| Sleep current, ff_hot | 10 uA or less | 1.76 uA (ff_hot) | | met on the schematic |
-| Clean wake-up after an aborted one | 2 us or less | 0.824 us (ss_cold) | 0.824 us | met on the schematic |
-| Current after the abort, before the second wake-up | 10 uA or less | 1.76 uA (ff_hot) | 0.03 uA | met on the schematic |
-| Bias start-up after a slow ramp, against the pinned copy | 0.98 to 1.02 | 1.00 | 1.00 | met on the schematic; the start-up fault fails it |
+| Active power, typical | 24 mW or less | | 18.4 mW | met |
+| Sleep current, ff_hot | 10 uA or less | 1.83 uA (ff_hot) | | met |
+| Clean wake-up after an aborted one, worse of two ENABLE phases | 2 us or less | 0.844 us (ss_cold) | 0.844 us | met |
+| Current after the abort, before the second wake-up | 10 uA or less | 1.83 uA (ff_hot) | 0.035 uA | met |
+| Bias start-up after a slow ramp, each of the three outputs against the pinned copy | 0.98 to 1.02 | 1.00 | 1.00 | met; the start-up fault fails it |
 | Model gain against transistors | 1 dB or less | | | not measured: the model is not built yet |
 | Sequencer bench, reset test, flow and slack | | | | not built yet |
 
-For information: the noise figure under mismatch is 4.43 dB (mean plus three sigma of 10 fixed-seed samples at tt), and the switch and LNA gain has a sigma of 0.14 dB. At tt the noise bench gives each device's share of the output noise as M2 0.20, R1 0.11, R_ret 0.11, RL 0.08, switch 0.05 and M3 0.04, with the source itself near 0.37. The receive bench's smallest drain-source margin over M1, M2, M3 and the mixer transconductor is 0.16 V (ss_hot). With the tone off at tt, the 2 MHz bin is 0.6% of its tone-on value (tests/test_receive_silent.tcl, same CI run).
+The project's own rows in the same run:
+
+| Row | Limit | Worst (where) | Status |
+|---|---|---|---|
+| S11 at 1.08 and 1.32 V at every corner | -7 dB or less | -9.48 dB (ss_cold, 1.08 V) | met |
+| Noise figure at 1.08 and 1.32 V at every corner | 6 dB or less | 5.23 dB (ss_hot, 1.08 V) | met |
+| S11 under mismatch, each of 10 fixed-seed samples at tt | -7 dB or less | -9.73 dB | met |
+
+For information: the noise figure under mismatch is 4.70 dB (mean plus three sigma of 10 fixed-seed samples at tt), and the switch and LNA gain has a sigma of 0.15 dB. With the tone off, the 2 MHz bin is 0.63% of its tone-on value at tt (0.163 mV against 25.7 mV, tests/test_receive_silent.tcl in the same run), and 0.49% at ss_cold (`make tone-off-cold` on commit b423f1e, 0.105 mV against 21.25 mV).
+
+### Drawn cells
+
+Each drawn cell has a configuration of its own, signed off in the same run on its extraction with fingers merged:
+
+| Cell | DRC, LVS | S11 alone, worst (corner) | LU.b, worst distance to a tie | Wide-metal errors | Area |
+|---|---|---|---|---|---|
+| ortal_trsw | clean, matched | -20.3 dB (ss_hot), RX and TX in 50 ohm | 1.69 um | 0 | 559 um2 |
+| ortal_lna | clean, matched | -9.69 dB (ff_hot), biased by ortal_bias and loaded by the mixer | 2.44 um | 0 | 45,127 um2 |
+
+The extraction adds these capacitances at the input nodes, to every other net (to VSS in brackets): ANT 59 fF (3 fF), of which 32 fF lies across the closed series device to RX; RX 46 fF (8 fF) in the switch and 65 fF (22 fF) at the LNA's input plate; X 244 fF (112 fF from the input MIM's bottom plate). The drawn LNA adds 943 fF of wiring in all, and costs 0.6 dB of S11 at tt against its schematic (-10.39 dB).
+
+signoff's own extraction writes each finger as an instance, and the kit's model then adds its fringe and junction terms once per finger, so with the same wiring it reads lna_match 1.4 dB worse (-8.30 dB at ff_hot) and costs 3.4 times the CPU of a receive run. The cells are signed off on `layout/extract.tcl`, which merges the fingers into one instance with w and ng as the schematic writes it, and which signoff checks against the schematic and against Magic's capacitance. The kit's KLayout deck passes LU.b for a whole N+ polygon when any part of it is near a tie, and with its default shielding it misses a wide line facing another wide line, so `layout/rules.tcl` measures both rules on every part of the shapes.
 
 Everything still open is listed, with its reason, in `signoff/pending`.
 
@@ -41,49 +62,59 @@ Everything still open is listed, with its reason, in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
-| `make` | netlists the xschem cells, builds the sequencer library for d_cosim, and runs the receive bench at tt |
+| `make` | netlists the xschem cells, builds the sequencer library for d_cosim, draws and extracts the switch and the LNA, and runs the receive bench at tt |
 | `make test` | runs the project's own tests (`tests/run.tcl`) and `signoff run` on every configuration in `signoff/` |
-| `make schematics` | types out the xschem schematics again from their Tcl scripts |
+| `make crossings` | runs match, noise, startup, wakeup and receive at tt and the four crossings, outside CI (results in `doc/crossings.rst`) |
+| `make tone-off-cold` | the tone-off pair of receive runs at ss_cold, outside CI |
 
 `.ci/run` installs what CI needs and calls `make test`. CI prints `signoff/pending`, the list of every row not met yet and every part not built yet.
 
 The project needs these tools of the chip machine, used where they are installed:
 
 - `signoff`, the sign-off command. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
-- xschem, ngspice 45 with d_cosim, Verilator, Tcl 8.6, and the IHP SG13G2 kit under `$PDK_ROOT`.
+- xschem, ngspice 45 with d_cosim, Verilator, Magic, netgen, KLayout, Tcl 8.6, and the IHP SG13G2 kit under `$PDK_ROOT`.
 
 ## Design
 
-The leaf cells are xschem schematics in `xschem/`. Each schematic is typed out by the Tcl script beside it (`xschem/CELL.tcl`, with shared procedures in `xschem/schematic.tcl`), so a change goes into the script, and a test checks that the committed schematic equals the script's output. The analog top `spice/ortal_rx.spice` is hand-written and joins the cells, with one supply pin for each biased block and estimated wire loads on the nets between blocks. The sequencer is `rtl/ortal_sequencer.sv`, and `rtl/ortal_sequencer_cosim.sv` wraps it in one input vector and one output vector for d_cosim.
+The leaf cells are xschem schematics in `xschem/`, drawn by their topology with each size's reason beside its device. The analog top `spice/ortal_rx.spice` is hand-written and joins the cells, with one supply pin for each biased block and estimated wire loads on the nets between blocks. The sequencer is `rtl/ortal_sequencer.sv`, and `rtl/ortal_sequencer_cosim.sv` wraps it in one input vector and one output vector for d_cosim.
 
-The benches in `tb/` are plain ngspice decks, run by `signoff` at each corner:
+The switch and the LNA are drawn by one Magic Tcl script each (`layout/ortal_trsw.tcl`, `layout/ortal_lna.tcl`), which places the kit's generator devices and wires them, with each replica beside its device, the LNA's mirror fingers interdigitated and nothing under the input MIM. `layout/extblock.tcl` adds the EXTBlock layer over each resistor body, which Magic leaves out, and `layout/extract.tcl` extracts capacitance and merges fingers. `make` builds both into `build/layout/`.
 
-| Bench | Circuit | Figures |
-|---|---|---|
-| receive | ortal_rx enabled, -40 dBm tone at 2.442 GHz and the LO at 2.440 GHz through 50 ohm | conversion_gain_db, active_power_mw, headroom_margin_v, if_bin_mv |
-| match | ortal_rx enabled, LO static, .ac | s11_db, m1_margin_v |
-| noise | ortal_rx enabled, LO static, .noise and .ac at LNA_OUT | nf_db, gain_db, each device's share of the output noise |
-| mixer | LO buffer and mixer, tone from 50 ohm | mixer_gain_db, mixer_current_ma, lobuf_current_ma |
-| wakeup | ortal_rx and the sequencer from sleep, with an operating-point copy | wakeup_us, sleep_ua |
-| acceptance | as wakeup, ENABLE dropped between rx_en and ready with the clock stopped, then raised again | abort_sleep_ua, rewake_us |
-| startup | bias on a slow supply ramp with FAST_CHARGE low, against a copy pinned at its operating point | current_ratio |
+The benches in `tb/` are plain ngspice decks:
 
-Conversion gain is the 2 MHz component of the differential IF voltage over one IF period from the operating point, against half the EMF of the 50 ohm antenna source. The noise figure uses the IEEE definition, with the source resistor's noise taken at 290 K at every corner. Wake-up runs from the rise of ENABLE until READY is high and every block's supply current stays within 2% of the operating-point copy.
+| Bench | Circuit | Figures | Configuration |
+|---|---|---|---|
+| receive | ortal_rx enabled, -40 dBm tone at 2.442 GHz and the LO at 2.440 GHz through 50 ohm | conversion_gain_db, active_power_mw, if_bin_mv | ortal |
+| match | ortal_rx enabled, LO static, .ac | s11_db | ortal |
+| noise | ortal_rx enabled, LO static, .noise and .ac at LNA_OUT | nf_db, gain_db | ortal |
+| wakeup | ortal_rx and the sequencer from sleep, with an operating-point copy, waking once 10 ns before a clock edge and once 1.2 ns after one | wakeup_us, sleep_ua, each block's settling time | ortal |
+| acceptance | as wakeup, ENABLE dropped between rx_en and ready with the clock stopped, then two clean wake-ups at the two phases | abort_sleep_ua, rewake_us | ortal |
+| startup | bias on a slow supply ramp with FAST_CHARGE low, each output loaded by its real block, against a copy pinned at its operating point | current_ratio, one for each output | ortal |
+| headroom | ortal_rx enabled, operating point | drain-source margins, IF offset | ortal_crossings |
+| noise_shares | as noise | each device's share of the output noise | ortal_crossings |
+| trsw_match | switch alone in receive, RX and TX in 50 ohm, .ac | s11_db | ortal_trsw |
+| lna_match | LNA alone from 50 ohm, biased by ortal_bias, loaded by the mixer | s11_db | ortal_lna |
+| rules | command: `layout/rules.tcl` on the built GDS | lub_worst_um, wide_metal_errors | ortal_trsw, ortal_lna |
+| mixer | LO buffer and mixer fed by ortal_bias, tone from 50 ohm | mixer_gain_db, currents | ortal, read by no row yet, so `signoff run` does not run it |
 
-Design notes are in `doc/design_review.rst` (the review of the plan and what covers each fault) and `doc/failures.rst` (each design failure with its cause and fix).
+Headroom and noise shares read devices by their schematic names, so they run in `signoff/ortal_crossings.toml`, on the schematic, at tt and the four crossings that the specification's ranges allow (slow, cold and 1.32 V; fast, hot and 1.08 V; slow and hot with fast passives; fast and cold with slow passives). In the same CI run its least margins were 0.039 V (bias M11) and 0.041 V (LO tail) at slow-hot-fast-passives, and the common-gate device's share of the LNA's output noise was at most 1.9%, which shows the cancelling at work. At tt the shares are M2 0.20, R_ret 0.11, R1 0.11, RL 0.08, switch 0.05 and M3 0.03, with the source at 0.37 (schematic). The mixer's differential IF offset under mismatch has a sigma of 11 mV at tt (10 samples, schematic).
+
+Conversion gain is the 2 MHz component of the differential IF voltage over one IF period from the operating point, against half the EMF of the 50 ohm antenna source. The noise figure uses the IEEE definition, with the source resistor's noise taken at 290 K at every corner. Wake-up runs from the rise of ENABLE until READY is high and every block's supply current stays within 2% of the operating-point copy, and a block that ends below ten times its sleep current or a quarter of its typical current gives no figure.
+
+Design notes are in `doc/design_review.rst` (the reviews and what covers each fault), `doc/failures.rst` (each design failure with its cause and fix) and `doc/crossings.rst` (the crossing runs).
 
 ## CPU time
 
-The plan budgeted about 200 CPU minutes for a whole run with the model, faults and the sequencer flow. These figures were measured on the 8-core machine that CI runs on, with every bench on the schematic, in single runs of `signoff sim` at tt on 2026-12-25 (before the mixer's bleeding moved to its common node) and in the CI run of commit 07555a2.
+These were measured on the 8-core machine that CI runs on, in single runs of `signoff sim` at tt on commit 076e66b, and in the CI run above.
 
 | Run | Plan (CPU min each) | Measured (CPU min each) |
 |---|---|---|
-| receive at tt, one IF period with the LO running | 4 | 3.9 (236 s, `signoff sim signoff/ortal.toml receive --corner tt --at tone=0`) |
-| wakeup at tt | 4 | 0.2 |
-| acceptance at tt | 4 | 0.4 |
-| match, noise, startup | 0.5 | under 0.1 |
-| `signoff run signoff/ortal.toml`, every bench at five corners, the noise mismatch run and the start-up fault | | 3.0 min of wall time (its report: spec 180 s, faults 2 s); its CPU time was not measured apart from the whole CI run |
+| receive at tt, one IF period with the LO running, switch and LNA extracted with fingers merged | 4 | 3.8 (226 s); during design a run with every cell on the schematic took 3.2, and one with signoff's finger-by-finger extraction of the LNA 11.1 |
+| wakeup at tt, two wake-ups | 0.3 | 0.5 |
+| acceptance at tt, abort and two wake-ups | 0.3 | 0.8 |
+| match at tt with its two supplies and 10 mismatch samples | 0.1 | 0.2 |
+| noise at tt, likewise | 0.1 | 0.2 |
+| startup at tt | 0.1 | 0.1 |
+| `signoff run signoff/ortal_crossings.toml`, every corner | | 0.2 |
 
-The wake-up benches are far cheaper than planned because the LO is static there, so the time step follows the 32 MHz clock and not the 40 ps LO edges.
-
-That CI run (`.ci/run` on a clean clone with an empty HOME) took 5.8 min of wall time and 21 CPU min: the build, the project's tests with the tone-off pair of receive runs and the stub runs of the wake-up, acceptance and start-up benches, and then `signoff run`. The plan had about 30 min of CI with the model bench and the sequencer flow, which are not built yet.
+The whole CI run (`.ci/run` on a clean clone with an empty HOME) took 11.8 min of wall time, while a `make tone-off-cold` run shared the machine, and 44.6 CPU min: the build with both layouts, the project's 95 tests with the tone-off pair of receive runs at tt, and `signoff run` on the four configurations (the chain's spec checks took 340 s of wall time). The plan's table comes to about 110 CPU min once the model bench and the sequencer flow are added, which is within the 120 CPU min that a 2-core CI machine allows.
