@@ -9,7 +9,7 @@ set acceptance_deck [read_file [file join $root tb acceptance.spice]]
 set wakeup_deck [read_file [file join $root tb wakeup.spice]]
 
 # Each block draws 1 uA asleep and its EN pin times its transconductance awake.
-proc acceptance_stub {lna_transconductance switch_gate {bench acceptance}} {
+proc acceptance_stub {lna_transconductance switch_gate {bench acceptance} {lna_sleep_load 1.2meg}} {
   global root kit harness
   set bench_deck [set ::${bench}_deck]
   set stub [join [list \
@@ -27,7 +27,7 @@ proc acceptance_stub {lna_transconductance switch_gate {bench acceptance}} {
     "gmix VDD_MIX VSS EN_MIX VSS 1.67m" \
     "glo VDD_LO VSS EN_LO VSS 2.5m" \
     "rbias VDD_BIAS VSS 1.2meg" \
-    "rlna VDD_LNA VSS 1.2meg" \
+    "rlna VDD_LNA VSS $lna_sleep_load" \
     "rmix VDD_MIX VSS 1.2meg" \
     "rlo VDD_LO VSS 1.2meg" \
     "rifp IFP VSS 1k" \
@@ -89,3 +89,8 @@ check wakeup_stub_swapped [expr {[near $early 0.844 0.002] && [near $late 0.824 
 set output [run_kit_ngspice wakeup_stub_lna_dead [acceptance_stub 1e-12 RX_EN wakeup]]
 set wake [figure $output wakeup_us]
 check wakeup_stub_lna_dead [expr {$wake eq ""}] "wakeup_us='$wake', expected none"
+
+# an LNA that leaks 5 uA asleep, so the sleep figure is the sum of unequal blocks
+set output [run_kit_ngspice wakeup_stub_lna_leak [acceptance_stub 8.33m RX_EN wakeup 240k]]
+set sleep [figure $output sleep_ua]
+check wakeup_stub_lna_leak [near $sleep 8.0 0.05] "sleep_ua=$sleep (expected 8.0: 1, 5, 1 and 1 uA)"
