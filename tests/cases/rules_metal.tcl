@@ -1,11 +1,4 @@
-proc draw_cell {name shapes} {
-  load $name
-  foreach {layer x1 y1 x2 y2} $shapes {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-  }
-  save $name
-}
+source [file join [file dirname [info script]] rules_draw.tcl]
 
 # CASES
 # Lines are 5 um long unless the case is about the run.
