@@ -137,6 +137,8 @@ let first_valid = wake_valid
 let first_us = wake_us
 
 * THIRD WAKE-UP, ENABLE JUST AFTER A CLOCK EDGE
+* A failed meas would keep the first window's value, so the old ones go.
+unlet sleep_bias sleep_lna sleep_mix sleep_lo
 meas tran sleep_bias avg dut_bias from=5.5u to=5.78u
 meas tran sleep_lna avg dut_lna from=5.5u to=5.78u
 meas tran sleep_mix avg dut_mix from=5.5u to=5.78u

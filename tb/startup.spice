@@ -55,8 +55,11 @@ echo "hand_current_ua = $&hand_current_ua"
 
 * RATIO OF EACH OUTPUT
 * Every output prints its own current_ratio line, and each is judged. A
-* reference under half the hand value is stuck, and gets no ratio.
+* reference under half the hand value is stuck, and gets no ratio. A failed
+* let leaves -1 A rather than the previous output's value.
 foreach output lna mixer lo
+  let ramped = -1
+  let reference = -1
   let ramped = i(vramp_$output)[last]
   let reference = i(vref_$output)[last]
   let reference_ua = reference*1e6

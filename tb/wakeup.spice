@@ -74,6 +74,7 @@ let logic_threshold = 0.5 * supply_level
 
 * OPERATING CURRENTS
 foreach block bias lna mix lo
+  unlet op_current
   meas tran op_current avg ref_{$block} from=300n to=490n
   let op_ma = op_current * 1000
   echo "{$block}_current_ma = $&op_ma"
@@ -108,6 +109,8 @@ let first_valid = wake_valid
 let first_us = wake_us
 
 * SECOND WAKE-UP, ENABLE JUST AFTER A CLOCK EDGE
+* A failed meas would keep the first window's value, so the old ones go.
+unlet sleep_bias sleep_lna sleep_mix sleep_lo
 meas tran sleep_bias avg dut_bias from=3.0u to=3.28u
 meas tran sleep_lna avg dut_lna from=3.0u to=3.28u
 meas tran sleep_mix avg dut_mix from=3.0u to=3.28u
