@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each failure met while designing, with its cause and its fix. Figures are from the schematic at the corner named, in `signoff sim` runs of the block's bench or of scratch copies of it made while designing on 2026-12-25.
+Each failure met while designing, with its cause and its fix. Figures are from `signoff sim` runs of the block's bench or of scratch copies of it made while designing on 2026-12-25, at the corner named, on the schematic unless a note says extracted.
 
 T/R switch and LNA
 ------------------

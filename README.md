@@ -97,7 +97,7 @@ The benches in `tb/` are plain ngspice decks:
 | rules | command: `layout/rules.tcl` on the built GDS | lub_worst_um, wide_metal_errors | ortal_trsw, ortal_lna |
 | mixer | LO buffer and mixer fed by ortal_bias, tone from 50 ohm | mixer_gain_db, currents | ortal, read by no row yet, so `signoff run` does not run it |
 
-Headroom and noise shares read devices by their schematic names, so they run in `signoff/ortal_crossings.toml`, on the schematic, at tt and the four crossings that the specification's ranges allow (slow, cold and 1.32 V; fast, hot and 1.08 V; slow and hot with fast passives; fast and cold with slow passives). In the same CI run its least margins were 0.039 V (bias M11) and 0.041 V (LO tail) at slow-hot-fast-passives, and the common-gate device's share of the LNA's output noise was at most 1.9%, which shows the cancelling at work. At tt the shares are M2 0.20, R_ret 0.11, R1 0.11, RL 0.08, switch 0.05 and M3 0.03, with the source at 0.37 (schematic). The mixer's differential IF offset under mismatch has a sigma of 11 mV at tt (10 samples, schematic).
+Headroom and noise shares read devices by their schematic names, so they run in `signoff/ortal_crossings.toml`, on the schematic, at tt and the four crossings that the specification's ranges allow (slow, cold and 1.32 V; fast, hot and 1.08 V; slow and hot with fast passives; fast and cold with slow passives). In the same CI run its least margins were 0.039 V (bias M11) and 0.041 V (LO tail) at slow-hot-fast-passives, and the common-gate device's share of the LNA's output noise was at most 1.9%, which shows the cancelling at work. In that run the shares at tt were M2 0.20, R_ret 0.11, R1 0.11, RL 0.08, switch 0.06 and M3 0.03, with the source at 0.38, and the mixer's differential IF offset under mismatch had a sigma of 9.7 mV at tt (10 fixed-seed samples), all on the schematic.
 
 Conversion gain is the 2 MHz component of the differential IF voltage over one IF period from the operating point, against half the EMF of the 50 ohm antenna source. The noise figure uses the IEEE definition, with the source resistor's noise taken at 290 K at every corner. Wake-up runs from the rise of ENABLE until READY is high and every block's supply current stays within 2% of the operating-point copy, and a block that ends below ten times its sleep current or a quarter of its typical current gives no figure.
 
