@@ -115,7 +115,7 @@ The first whole chain on the schematic was read as at a design review: the cells
    * - L3
      - The bias core's M14 was 30 mV into triode and M11 at its edge at slow-hot-fast-passives, the unit devices at -5 mV at ss_cold, and block currents rose 12 to 27% from 1.08 to 1.32 V, which the locked corners never show.
      - medium
-     - Core PMOS of 32 by 2 um, unit devices of W/L 4, cascodes of 24 by 1 um, and M32 cascoding M14, so the reference moves 1.9% from 1.08 to 1.32 V at ss_cold instead of 10%. The LNA's PMOS mirrors are 0.6 um long, which takes M2's own part of its supply sensitivity from 12% to 9.5% at ss_cold (1 um delayed the LNA's wake-up by 74 ns). The mixer's and LO buffer's mirrors are 1 um long, but their short signal devices see the supply at their drains, so their currents still follow it. The own rows judge S11 and the noise figure at both supplies.
+     - Core PMOS of 32 by 2 um, unit devices of W/L 4, cascodes of 24 by 1 um, and M32 cascoding M14, so the reference moves 1.9% from 1.08 to 1.32 V at ss_cold instead of 10%. The LNA's PMOS mirrors are 0.6 um long, which takes M2's own part of its supply sensitivity from 12% to 9.5% at ss_cold (1 um delayed the LNA's wake-up by 74 ns). The mixer's and LO buffer's mirrors are 1 um long. From 1.08 to 1.32 V at ss_cold the LNA's M2 now rises 15%, the mixer transconductor 16% and the LO tail 9% (schematic, headroom bench), since their short signal devices still see the supply at their drains. The own rows judge S11 and the noise figure at both supplies.
      - Headroom rows of signoff/ortal_crossings.toml; the own rows s11_both_supplies and noise_figure_both_supplies run the match and noise benches at 1.08 and 1.32 V at every corner.
    * - L4
      - RX floated in sleep and kicked the LNA at rx_en, leaving 16 ns of margin to ready at tt.

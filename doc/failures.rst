@@ -79,7 +79,7 @@ The LO buffer's tail had 3 mV too little at slow-hot-fast-passives
   Cause: the 0.2 V lift of the input bias shrinks with the bias current, and the tail sat at 33 mV of margin at tt and -3 mV at that crossing. Fix: the lift is 0.38 V at tt (RCM 40 um long). The margin is 0.20 V at tt and 0.041 V at the crossing, where the tail carries 3.6 mA at its slow, hot Vdsat.
 
 Longer mirrors did not stop the block currents following the supply
-  Cause: the mixer transconductor and the LO tail are short devices whose drains see the supply, so from 1.08 to 1.32 V at ss_cold their currents rise 24% and 18% with 1 um feed mirrors, against 27% and 22% with 0.5 um. Fix: none in the circuit. The own rows run S11 and the noise figure at both supplies at every corner.
+  Cause: the mixer transconductor and the LO tail are short devices whose drains see the supply, so from 1.08 to 1.32 V at ss_cold their currents still rose 24% and 18% with 1 um feed mirrors, against 27% and 22% with 0.5 um, while the reference itself moved 10%. Fix: the cascode on M14 (see the bias notes). With it the rise is 16% for the mixer transconductor, 9% for the LO tail and 15% for the LNA's M2, and the own rows run S11 and the noise figure at both supplies at every corner.
 
 Benches
 -------
