@@ -105,7 +105,7 @@ Design notes are in `doc/design_review.rst` (the reviews and what covers each fa
 
 ## CPU time
 
-These were measured on the 8-core machine that CI runs on, in single runs of `signoff sim` at tt on commit 4af075a, and in the CI run above.
+These were measured on the 8-core machine that CI runs on, in single runs of `signoff sim` at tt on commit 076e66b, whose benches differ from the final ones only in how a failed measure is cleared, and in the CI run above.
 
 | Run | Plan (CPU min each) | Measured (CPU min each) |
 |---|---|---|
