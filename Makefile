@@ -39,6 +39,7 @@ build/layout/%.gds: layout/%.tcl layout/extblock.tcl
 	@test -s $@ || { cat build/layout/$*.layout.log; echo "no GDS written for $*"; exit 1; }
 
 build/layout/%.extracted.spice: build/layout/%.gds build/xschem/%.spice layout/extract.tcl
+	@rm -f $@
 	cd build/layout && $(MAGIC) ../../layout/extract.tcl $* < /dev/null > $*.extract.log 2>&1 || { cat $*.extract.log; exit 1; }
 	@grep -q '^\.subckt $* ' $@ || { cat build/layout/$*.extract.log; echo "no extracted subcircuit $*"; exit 1; }
 

@@ -35,10 +35,8 @@ set num_threads=1
 * S11 OVER THE BAND
 save in i(vport)
 ac lin 17 2.40e9 2.48e9
-let zin = v(in)/(-i(vport))
-let gamma = (zin - 50)/(zin + 50)
-let s11 = db(gamma)
-let s11_db = vecmax(s11)
-echo "s11_db = $&s11_db"
+let port_voltage = v(in)
+let port_current = i(vport)
+.include $ROOT/tb/measure/s11.spice
 .endc
 .end
