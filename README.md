@@ -16,7 +16,7 @@ LO_INP, LO_INN ---------------------------[ortal_lobuf]-- EN_LO
 
 ## Results
 
-Conversion gain, S11 and the noise figure are simulated with the T/R switch and the LNA from their extracted layouts (capacitance only, with each device's fingers merged, see below) and the mixer, LO buffer and bias from their schematics, with the kit's junction areas and estimated wire loads between the blocks. signoff's table labels these "on the schematic", since part of the chain is. Every other figure comes from the same netlists. All come from `.ci/run` on a clean clone of commit 4af075a (2026-12-25), over the five locked corners: tt (1.2 V, 27 C), ss_cold and ss_hot (1.08 V, -40 and 85 C, resistors and capacitors wcs), ff_cold and ff_hot (1.32 V, -40 and 85 C, bcs).
+Conversion gain, S11 and the noise figure are simulated with the T/R switch and the LNA from their extracted layouts (capacitance only, with each device's fingers merged, see below) and the mixer, LO buffer and bias from their schematics, with the kit's junction areas and estimated wire loads between the blocks. signoff's table labels these "on the schematic", since part of the chain is. Every other figure comes from the same netlists. All come from `.ci/run` on a clean clone of commit c504293 (2026-12-25), over the five locked corners: tt (1.2 V, 27 C), ss_cold and ss_hot (1.08 V, -40 and 85 C, resistors and capacitors wcs), ff_cold and ff_hot (1.32 V, -40 and 85 C, bcs).
 
 | Row | Specification | Worst (corner) | Typical | Status |
 |---|---|---|---|---|
@@ -117,4 +117,4 @@ These were measured on the 8-core machine that CI runs on, in single runs of `si
 | startup at tt | 0.1 | 0.1 |
 | `signoff run signoff/ortal_crossings.toml`, every corner | | 0.2 |
 
-The whole CI run (`.ci/run` on a clean clone with an empty HOME) took 12.6 min of wall time and 47.3 CPU min: the build with both layouts, the project's 96 tests with the tone-off pair of receive runs at tt, and `signoff run` on the four configurations (the chain's spec checks took 371 s of wall time). The plan's table comes to about 110 CPU min once the model bench and the sequencer flow are added, which is within the 120 CPU min that a 2-core CI machine allows.
+The whole CI run (`.ci/run` on a clean clone with an empty HOME) took 11.3 min of wall time and 41.5 CPU min: the build with both layouts, the project's 96 tests with the tone-off pair of receive runs at tt, and `signoff run` on the four configurations (the chain's spec checks took about 6 min of wall time). The plan's table comes to about 110 CPU min once the model bench and the sequencer flow are added, which is within the 120 CPU min that a 2-core CI machine allows.
