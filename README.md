@@ -117,4 +117,4 @@ These were measured on the 8-core machine that CI runs on, in single runs of `si
 | startup at tt | 0.1 | 0.1 |
 | `signoff run signoff/ortal_crossings.toml`, every corner | | 0.2 |
 
-The whole CI run (`.ci/run` on a clean clone with an empty HOME) took 11.3 min of wall time and 41.5 CPU min: the build with both layouts, the project's 96 tests with the tone-off pair of receive runs at tt, and `signoff run` on the four configurations (the chain's spec checks took about 6 min of wall time). The plan's table comes to about 110 CPU min once the model bench and the sequencer flow are added, which is within the 120 CPU min that a 2-core CI machine allows.
+The whole CI run (`.ci/run` on a clean clone with an empty HOME) took 11.3 min of wall time and 41.5 CPU min: the build with both layouts, the project's 96 tests with the tone-off pair of receive runs at tt, and `signoff run` on the four configurations (the chain's spec checks took 305 s of wall time). The plan's table comes to about 110 CPU min once the model bench and the sequencer flow are added, which is within the 120 CPU min that a 2-core CI machine allows.
