@@ -8,17 +8,20 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 RTL := rtl/ortal_sequencer.sv rtl/ortal_sequencer_cosim.sv
 COSIM := build/rtl/ortal_sequencer_cosim.so
+MODEL := build/model/ortal_rx.osdi
 CONFIGS := $(wildcard signoff/*.toml)
 DRAWN := ortal_trsw ortal_lna
 LAYOUTS := $(DRAWN:%=build/layout/%.gds) $(DRAWN:%=build/layout/%.extracted.spice)
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlist cosim layout receive test tests signoff
-all: netlist cosim layout receive
+.PHONY: all netlist cosim model layout receive test tests signoff
+all: netlist cosim model layout receive
 
 netlist: $(NETLISTS)
 
 cosim: $(COSIM)
+
+model: $(MODEL)
 
 layout: $(LAYOUTS)
 
@@ -53,6 +56,12 @@ $(COSIM): $(RTL)
 	@test -f build/rtl/cosim/.so || { cat build/rtl/cosim/vlnggen.log; echo "vlnggen wrote no library"; exit 1; }
 	mv build/rtl/cosim/.so $@
 
+# VERILOG-A MODEL
+# OpenVAF tunes for the host CPU by default, so the target is made generic.
+$(MODEL): model/ortal_rx.va
+	@mkdir -p build/model && rm -f $@
+	openvaf --target_cpu generic model/ortal_rx.va -o $@
+
 # MAIN JOB
 receive: netlist cosim
 	signoff sim signoff/ortal.toml receive --corner tt
@@ -76,13 +85,46 @@ crossings: netlist cosim
 tone-off-cold: netlist cosim
 	TONE_OFF_CORNERS=ss_cold tclsh tests/run.tcl test_receive_silent.tcl
 
+# DATASHEET FIGURES
+# The chain's noise figure with the LO static at tt and the switch's
+# compression at every corner, read by no row, so signoff run leaves them out.
+.PHONY: datasheet-figures
+datasheet-figures: netlist layout
+	signoff sim signoff/ortal.toml chain_noise --corner tt
+	signoff sim signoff/ortal_trsw.toml switch_compression
+
+# MODEL FIGURES UNDER THE MIXER FAULT
+# The planted mixer fault is caught by a short headroom row in CI. This runs
+# the model bench at tt on a patched copy and on the project itself, about
+# 16 CPU minutes each, so the figures that it moves can be recorded.
+FAULT_COPY := build/fault-model/copy
+.PHONY: fault-model
+fault-model: netlist cosim model layout
+	@rm -rf build/fault-model && mkdir -p $(FAULT_COPY)
+	git ls-files --cached --others --exclude-standard | tar -cf - -T - | tar -xf - -C $(FAULT_COPY)
+	cd $(FAULT_COPY) && patch -p1 < tests/faults/mixer_bleeder_width.patch
+	$(MAKE) -C $(FAULT_COPY) netlist cosim model layout
+	cd $(FAULT_COPY) && signoff sim signoff/ortal.toml model --corner tt > ../faulty.log 2>&1 & \
+	signoff sim signoff/ortal.toml model --corner tt > build/fault-model/clean.log 2>&1; \
+	status=$$?; wait $$! || status=1; \
+	grep -h '^model' build/fault-model/clean.log build/fault-model/faulty.log; exit $$status
+
+# DATASHEET PLOTS
+# The gain curve needs the model bench's fits at tt, about 10 CPU minutes, so
+# that bench is run first (signoff sim signoff/ortal.toml model --corner tt).
+# gnuplot comes from Debian's gnuplot-nox.
+MODEL_PARAMS := build/signoff/ortal.sim.model/spec/model/tt/params.spice
+.PHONY: plots
+plots: netlist cosim model layout
+	tclsh doc/plots/plots.tcl $(CURDIR) build/plots $(MODEL_PARAMS)
+
 # TESTS AND SIGN-OFF
 test: tests signoff
 
-tests: netlist cosim layout
+tests: netlist cosim model layout
 	tclsh tests/run.tcl
 
-signoff: netlist cosim layout
+signoff: netlist cosim model layout
 	@status=0; for config in $(CONFIGS); do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  signoff run $$config || status=1; \

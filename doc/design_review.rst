@@ -46,12 +46,12 @@ The plan was reviewed before any circuit was drawn, by reviewers who had no part
      - The gain and IIP3 budgets do not close at one design point. M3's gate sees about 5.8 times the swing at X, which limits the LNA's linearity.
      - medium
      - One gain per block at tt (-0.8, 12 and 8 dB). M3 is lightly degenerated, and the LNA's IIP3 is budgeted at 150 mV peak at X.
-     - iip3 at every corner once the model bench exists (pending).
+     - iip3 at every corner, from the model bench's fits. At tt the chain's IIP3 is -6.5 dBm (model), with the LNA's IIP3 at 347 mV peak at RX.
    * - D1
      - Rows that bind on the extracted core would be judged on schematics. With 0.7 pF at ANT on the schematic, S11 is near -12 dB and passes; if the drawn core brings 1.4 pF, S11 is near -6.5 dB and the row is missed while DRC and LVS pass.
      - high
-     - The drawn switch and LNA get their layout keys in the configuration, so the receive, match and noise benches simulate the extracted netlists. Until then each of those rows stands in the pending list as judged on the schematic.
-     - signoff's ROW/schematic items for conversion_gain, s11 and noise_figure, which stay pending until the core is drawn.
+     - The drawn switch and LNA get their layout keys in the configuration, so the receive, match and noise benches simulate the extracted netlists. Until the core was drawn each of those rows stood in the pending list as judged on the schematic.
+     - conversion_gain, s11 and noise_figure at every corner on the extracted switch and LNA.
    * - D2
      - The abort test can pass without any signal block having left sleep. An ENABLE drop during fast charge checks only the bias, and a block that keeps a charged gate after a real wake-up would pass.
      - medium
@@ -80,13 +80,13 @@ The mixer's bleeders moved from the IF nodes to the switches' common source duri
    * - M1
      - The switches carry 0.73 mA instead of 1.9 mA, so the RF current trough clips once Gm v_RF passes the switch current, near 90 mV peak at the RF pin at tt and 55 mV at ss_cold on the real bias current. A mixer bench with the tone stepped to 195 mV at ss_cold gave 2.64 dB of compression against 1.80 dB before the change, and a third-order reading of 335 to 380 mV peak against the 400 mV budget. The chain's IIP3 row is judged on the model, which is not built, so the row cannot yet be shown to fail.
      - medium
-     - None yet. The bleed ratio is set with the model bench, which will fit the mixer's compression at each corner. Bleeding 1.0 mA instead of 1.2 mA would leave 0.95 mA in the switches and a tone-off share near 0.76%, still under the 1% check.
-     - The iip3 row (pending until the model bench exists).
+     - None needed. The model bench fits the mixer's compression with its LO buffer at every corner, and at tt the mixer's IIP3 is 482 mV peak at its input, 157 mV referred to the antenna, the chain's limit, with the chain at -6.5 dBm (model) against the -16 dBm row. The bleed ratio stays.
+     - The iip3 row at every corner (model bench); the planted fault mixer_bleeder_width, caught by mixer_rf_headroom, moves the chain's IIP3 to -7.0 dBm at tt (make fault-model).
    * - M2
      - The bleeder's channel noise enters the common node and is commutated to the IF like the signal. A .noise run on the mixer at tt with the LO held static gave it 31% of the mixer's output noise, more than the transconductor and its degeneration together. No budget line carries it, and the noise-figure row covers only the switch and LNA, so no binding row moves. The chain noise figure is estimated to rise by about 0.6 dB at tt.
      - low
-     - The datasheet, when written, carries a mixer line in the noise budget and states the chain noise figure as an estimate from .noise. Source degeneration of the bleeder (about 80 ohm, 0.1 V) would cut its noise current by about 40%.
-     - The datasheet (pending).
+     - The datasheet carries the mixer's lines in the noise budget and states the chain noise figure as a double-sideband estimate from .noise with the switches static, 9.4 dB at tt extracted, of which the bleeder costs 1.2 dB. Source degeneration of the bleeder (about 80 ohm, 0.1 V) would cut its noise current by about 40%, and is left for a later revision.
+     - The datasheet's noise section, from the chain_noise bench (make datasheet-figures).
 
 Review of the first landing
 ---------------------------
@@ -135,12 +135,12 @@ The first whole chain on the schematic was read as at a design review: the cells
    * - L7
      - The start-up bench loaded the bias with PMOS stand-ins and compared one output, and the mixer bench fed its cells from ideal 20 uA sinks.
      - medium
-     - The start-up bench loads each bias output with its real block (LNA, mixer and LO buffer) and prints a ratio for each. The mixer bench is fed by ortal_bias.
+     - The start-up bench loads each bias output with its real block (LNA, mixer and LO buffer) and prints a ratio for each. The mixer's compression run in the model bench is fed by ortal_bias.
      - bias_startup at every corner, tests/test_startup.tcl with three outputs of known ratio.
    * - L8
      - The documents claimed coverage that the runs did not give.
      - low
-     - The README and this table say what each run covers. The mixer bench is read by no row, so signoff does not run it, and the README says so.
+     - The README and this table say what each run covers. The mixer bench was replaced by the model bench's compression runs, which feed the iip3 and model_gain rows. The chain_noise and switch_compression benches are read by no row, so signoff does not run them, and the README says so.
      - This table and the README.
    * - L9
      - Measurement tests were missing: S11 with a missing or garbled input, sleep current beyond a clean stub, the abort with ready already high, the tone-off pair at ss_cold.
@@ -155,8 +155,8 @@ The first whole chain on the schematic was read as at a design review: the cells
    * - L11
      - The switch compresses near +2 dBm, as the off arm's devices conduct once ANT swings below about -0.4 V.
      - low
-     - No receive row needs more. The datasheet will state it, and a transmit path needs biased or stacked arms.
-     - The datasheet (pending).
+     - No receive row needs more. The datasheet states it, and a transmit path needs biased or stacked arms. Measured on the extracted switch alone with RX in 50 ohm, 1 dB of compression is reached near +10 dBm at tt and +8.5 dBm at ss_hot, well above the +2 dBm that the review estimated.
+     - The datasheet, from the switch_compression bench (make datasheet-figures).
    * - L12
      - Schematics were typed out by a schematic writer as grids joined by labels.
      - medium

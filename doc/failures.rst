@@ -143,3 +143,12 @@ Magic hides Tcl errors
 
 A finger-by-finger netlist reads S11 0.6 dB worse
   Cause: the kit adds its fringe term cfrw/ng once per finger when a device is split into ng=1 instances, 19 fF on the 100 um series device. Not a fault of the layout. The merged extraction carries it once, as the schematic does.
+
+Model and datasheet benches
+---------------------------
+
+A static LO gave the chain no IF output
+  Cause: the first chain noise deck held LO_INP high and LO_INN low, but the LO buffer's inputs are AC-coupled, so both mixer switches sat half on and the differential gain from LNA_OUT was zero (a noise figure of 291 dB). Fix: the deck instantiates the blocks as the top does and drives the mixer's LOP and LON directly, LOP at the supply and LON at VSS, with the LO buffer still biased and loaded.
+
+The noise figure sweep wrote no data
+  Cause: with more than one frequency point, ngspice makes the integrated-noise plot current after .noise, so the noise-figure vectors were not found. Fix: the sweep deck selects the spectrum plot (setplot noise1) before it reads them.

@@ -1,0 +1,362 @@
+Ortal receive front end
+=======================
+
+Ortal is a duty-cycled 2.4 GHz receive front end in IHP SG13G2, built from 1.2 V sg13_lv MOS only. The antenna passes a series-shunt T/R switch into an inductorless noise-cancelling LNA, and a single-balanced active mixer turns a 2.442 GHz tone into a 2 MHz low IF on resistor-capacitor loads. A CML buffer squares up the 2.440 GHz LO, and a beta-multiplier bias with a start-up circuit and a fast-charge switch feeds every block. A SystemVerilog sequencer on a 32 MHz clock wakes the blocks in order, from sleep to full bias in 0.844 us.
+
+We give every figure with its source. "Extracted" means the switch and the LNA from their drawn layouts (capacitance only, fingers merged) with the mixer, LO buffer and bias on their schematics, "schematic" means every cell on its schematic, and "model" means the Verilog-A model with the parameters fitted at the same corner. All schematics carry the kit's junction areas and estimated wire loads between the blocks.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 10 70
+
+   * - Pin
+     - Type
+     - Function
+   * - ANT
+     - RF in
+     - Antenna, 50 ohm, DC at 0 V
+   * - TX
+     - RF
+     - Transmit arm of the switch, shunted to VSS in receive, unused
+   * - LO_INP, LO_INN
+     - in
+     - LO at 2.440 GHz, 0 to VDD squares in antiphase from 50 ohm, AC-coupled inside
+   * - IFP, IFN
+     - out
+     - Differential 2 MHz IF on RC loads, for a next stage of 1 pF on each pin
+   * - RX_EN, TX_EN
+     - in
+     - Switch gates, driven to VDD or VSS by the sequencer's output buffers
+   * - EN_BIAS, FAST_CHARGE
+     - in
+     - Bias enable, and the fast-charge switch on the bias decoupling node
+   * - EN_LNA, EN_MIX, EN_LO
+     - in
+     - Block enables, each gating its own mirror and pulling its gates to the off rail in sleep
+   * - VDD_BIAS, VDD_LNA, VDD_MIX, VDD_LO
+     - supply
+     - One supply pin for each biased block, 1.2 V
+   * - VSS
+     - ground
+     -
+
+The sequencer ``ortal_sequencer`` has three inputs (``clk``, ``rst_n``, ``enable``) and seven outputs (``bias_en``, ``bias_fast_charge``, ``lna_en``, ``mixer_en``, ``lo_en``, ``rx_en``, ``ready``). ENABLE low and RST_N low clear it and every output at once, without the clock, and their release passes a two-stage synchroniser.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Min
+     - Typical
+     - Max
+   * - Supply
+     - 1.08 V
+     - 1.2 V
+     - 1.32 V
+   * - Temperature
+     - -40 C
+     - 27 C
+     - 85 C
+   * - RF band
+     - 2.40 GHz
+     - 2.442 GHz
+     - 2.48 GHz
+   * - LO
+     -
+     - 2.440 GHz, 40 ps edges
+     -
+   * - IF
+     -
+     - 2 MHz
+     -
+   * - Clock
+     -
+     - 32 MHz, 200 ps edges
+     -
+
+The five locked corners are tt (1.2 V, 27 C), ss_cold and ss_hot (1.08 V, -40 and 85 C, resistors and capacitors wcs), ff_cold and ff_hot (1.32 V, -40 and 85 C, bcs).
+
+Results
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Specification
+     - Typical (tt)
+     - Worst (corner)
+     - Source
+   * - Wake-up, ENABLE to ready
+     - 2 us or less
+     - 0.844 us
+     - 0.844 us (ss_cold)
+     - extracted
+   * - Conversion gain, antenna to IF
+     - 10 dB or more
+     - 18.2 dB
+     - 16.5 dB (ss_cold)
+     - extracted
+   * - S11, 2.40 to 2.48 GHz
+     - -7 dB or less
+     - -9.83 dB
+     - -9.48 dB (ss_cold)
+     - extracted
+   * - Noise figure, switch and LNA at 2.44 GHz
+     - 6 dB or less
+     - 4.47 dB
+     - 5.23 dB (ss_hot)
+     - extracted
+   * - IIP3 of the chain
+     - -16 dBm or more
+     - -6.5 dBm
+     -
+     - model
+   * - Model gain against transistors
+     - 1 dB or less
+     - 0.19 dB
+     -
+     - model and extracted
+   * - Active power
+     - 24 mW or less at tt
+     - 18.4 mW
+     -
+     - extracted
+   * - Sleep current
+     - 10 uA or less at ff_hot
+     -
+     - 1.83 uA (ff_hot)
+     - extracted
+
+The transistor figures come from ``.ci/run`` on a clean clone of commit c504293, and the model's from ``signoff sim signoff/ortal.toml model --corner tt`` on the sources of this commit.
+
+Conversion gain is the 2 MHz component of the differential IF voltage over one IF period from the operating point, against half the EMF of the 50 ohm antenna source. The noise figure uses the IEEE definition with the source at 290 K. Wake-up runs from the rise of ENABLE until READY is high and every block's supply current stays within 2% of its operating point, for the worse of two ENABLE phases against the clock.
+
+Curves
+------
+
+Each curve is drawn by ``doc/plots/plots.tcl`` (``make plots``), which runs its own decks at tt.
+
+.. figure:: plots/s11_nf.png
+
+   S11 and noise figure of the switch and LNA over the band, extracted, at tt.
+
+.. figure:: plots/gain_compression.png
+
+   Conversion gain against available input power, model, with the parameters fitted by the model bench at tt.
+
+.. figure:: plots/wakeup_currents.png
+
+   Block supply currents through a wake-up from sleep, extracted, at tt. The bias starts at the first clock edge after the synchroniser, fast charge ends at 0.28 us, and the LNA, mixer and LO buffer follow one cycle apart.
+
+Noise
+-----
+
+The noise-figure row covers the switch and the LNA, where the cancelling of the common-gate device works. At tt their noise figure is 4.47 dB, and the common-gate device keeps at most 1.9% of the LNA's output noise at tt and the four crossings (schematic, ``noise_shares``). The source and the main devices share the LNA's output noise as below, on the schematic at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - M2
+     - R_ret
+     - R1
+     - RL
+     - switch
+     - M3
+   * - 0.38
+     - 0.20
+     - 0.11
+     - 0.11
+     - 0.08
+     - 0.06
+     - 0.03
+
+The mixer is a clocked circuit, and ngspice has no periodic noise analysis, so the chain's noise figure is an estimate from .noise. The ``chain_noise`` bench holds the mixer's switches static (one fully on, the other off) and runs .noise at LNA_OUT and at the IF pair. A hard-switched LO passes the wanted sideband at 2/pi of the static gain, while the mixer's own wideband noise reaches the IF at about its static level, so the mixer's added noise factor is scaled by (pi/2)^2 against the front end's. The image sideband's noise is not counted, so the estimate is double-sideband. A single-sideband figure would be about 3 dB higher.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Line (extracted, tt)
+     - Noise factor added at the antenna
+   * - Switch and LNA
+     - 1.80 (4.47 dB)
+   * - Mixer, static, in all
+     - 2.40
+   * - of which the PMOS bleeder
+     - 0.87
+   * - of which the transconductor
+     - 0.34
+   * - of which its degeneration
+     - 0.46
+   * - of which the IF loads
+     - 0.42
+   * - Chain, switches static
+     - 7.16 dB
+   * - Chain, double-sideband estimate
+     - 9.40 dB
+   * - Chain, without the bleeder's noise
+     - 8.18 dB
+
+The bleeder carries part of the switch current past the IF loads so that the stack fits at ss_hot, and its channel noise enters the common node like the signal. Source degeneration of the bleeder (about 80 ohm and 0.1 V) would cut its noise current by about 40%, which we leave for a later revision, since no row of the chain moves. These figures come from ``make datasheet-figures`` at tt on the commit that the results table names.
+
+Linearity
+---------
+
+The chain's IIP3 is judged on the model. The model bench fits a gain and a third-order coefficient to each block from single-tone compression runs at the corner: the switch and the LNA with the LO static, stepped from -40 to -10 dBm, and the mixer with its LO buffer running, fed through the LNA's load resistor and biased by ``ortal_bias``, stepped from 30 to 200 mV. At tt the fits are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Gain
+     - Third-order coefficient
+     - IIP3 at its own input
+   * - Switch (ANT node to RX)
+     - -0.68 dB
+     - +4.66 /V^2 (slight expansion)
+     - none
+   * - LNA (RX to LNA_OUT)
+     - 10.44 dB
+     - -36.8 /V^2
+     - 347 mV peak
+   * - Mixer with LO buffer (LNA_OUT to IF)
+     - 8.42 dB
+     - -15.1 /V^2
+     - 482 mV peak
+
+The cascade of the three fits gives -7.1 dBm, and the model's two-tone run at 2.442 and 2.443 GHz gives -6.5 dBm at tt, against the -16 dBm row. Referred to the ANT node, the mixer's 482 mV is 157 mV and the LNA's 347 mV is 376 mV, so the mixer limits the chain. Its switches carry only the current that the bleeder leaves, and the RF current's trough clips first.
+
+The switch alone, extracted, with RX and TX in 50 ohm, compresses as below (``switch_compression``, ``make datasheet-figures``). It loses 1 dB near +8.5 dBm at ss_hot and near +10 dBm at tt, once the transmit arm's series device, whose gate sits at VSS, conducts on the negative swing of ANT. No receive row needs more, and a transmit path on the same switch needs biased or stacked arms.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Available power at ANT
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - 0 dBm
+     - 0.03 dB
+     - 0.07 dB
+     - 0.06 dB
+     - 0.01 dB
+     - 0.02 dB
+   * - +8 dBm
+     - 0.41 dB
+     - 0.77 dB
+     - 0.82 dB
+     - 0.26 dB
+     - 0.40 dB
+   * - +10 dBm
+     - 0.96 dB
+     - 1.27 dB
+     - 1.67 dB
+     - 0.58 dB
+     - 0.91 dB
+   * - +12 dBm
+     - 1.99 dB
+     - 2.25 dB
+     - 2.85 dB
+     - 1.33 dB
+     - 1.82 dB
+
+Compression is taken against the -10 dBm step, where the switch's loss is 0.66 dB at tt and 0.86 dB at ss_hot.
+
+Power, sleep and wake-up energy
+-------------------------------
+
+At tt the receiver draws 18.4 mW from its four supplies, most of it in the LNA (about 10 mA), with the LO buffer near 2.8 mA, the mixer near 2 mA and the bias near 60 uA (``wakeup_currents.png``). In sleep every block gates its mirror and pulls its gates to the off rail, so only leakage is left, 1.83 uA at ff_hot, the worst corner, which is 2.2 uW.
+
+A wake-up from the rise of ENABLE to READY costs 5.6 nJ of analog supply energy at tt (``make plots``, extracted), about the energy of 0.30 us of reception, since the LNA, mixer and LO buffer only turn on in the last 0.4 us. A receiver that wakes every millisecond and listens for 10 us draws about 0.19 mW on average at tt, of which the wake-ups are 3%.
+
+Verilog-A model
+---------------
+
+``model/ortal_rx.va`` (module ``ortal_rx_model``) is compiled by OpenVAF (``make model``). It has the ports ANT, LOP, LON, IFP and IFN, and it models the chain as three memoryless cubic stages, an LO limiter and the IF pole:
+
+* ANT is a resistor ``rin`` to ground, so a 50 ohm source sets the ANT node at half its EMF.
+* v_rx = a1 v_ant + a3 v_ant^3 for the switch, and the same form for the LNA and for the mixer's RF input.
+* The mixer's output is pi/2 times its polynomial times tanh(V(LOP, LON)/``lo_knee``), so a square LO gives the fitted conversion at the difference frequency.
+* The IF difference passes one pole at ``if_pole`` (33 MHz, the mixer's 480 ohm loads with 9 pF and the next stage's 1 pF), whose loss at 2 MHz is given back because the mixer fit already holds it, and sits on the common mode ``if_cm``.
+
+The model is continuous-time only and has no noise, no frequency dependence at RF, no supply or enable pins and no wake-up. It is fitted at one corner at a time, and its parameters for a corner are written by the model bench into ``params.spice`` in its run folder. Its conversion gain matches the transistor chain within 0.19 dB at tt, and the results table gives every corner.
+
+Sequencer
+---------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Outputs raised
+     - Cycles at 32 MHz
+     - Ends at (ns)
+   * - Enable synchroniser
+     - none
+     - 2 to 3
+     - 94
+   * - Fast charge
+     - bias_en, bias_fast_charge
+     - 6
+     - 281
+   * - Bias settle
+     - bias_fast_charge falls
+     - 4
+     - 406
+   * - Blocks on
+     - lna_en, mixer_en, lo_en, one cycle apart
+     - 3
+     - 500
+   * - Blocks settle
+     - none
+     - 8
+     - 750
+   * - Switch
+     - rx_en
+     - 2
+     - 813
+   * - Ready
+     - ready
+     - 1
+     - 844
+
+The outputs are registered, so each one changes on the clock edge after its step begins. The step lengths are RTL parameters counted by a 4-bit counter, so none may exceed 16 cycles. The stock OpenROAD flow places and routes the sequencer in the kit's sg13g2_stdcell library in a 140 by 140 um die: 117 cells, of which 18 are flip-flops.
+
+Changes from the 2.5 V noise-cancelling LNA
+-------------------------------------------
+
+The LNA follows the noise-cancelling LNA of Bruccoleri, Klumperink and Nauta (IEEE JSSC, 2004, 0.25 um CMOS at 2.5 V) in the common-gate input form of Blaakmeer et al. (IEEE JSSC, 2008). The common-gate device M1 sets the match, and the common-source device M2 and the cancelling device M3 sum their drain currents in one load, so M1's channel noise cancels at the output when gm2 (Rs_eff || R_ret) = gm3 R1.
+
+Headroom
+  At 1.2 V nothing is stacked above a signal device but its load resistor. M1's branch carries V_X + I1 R1 of about 0.5 V at tt (R_ret 220 ohm, V_X 0.22 V, R1 300 ohm), so that it still fits with the constant-gm bias's larger I R drops at ss_hot. M2's and M3's gates are AC-coupled (8 pF from X and 2 pF from Y), so each takes the bias it needs instead of sharing M1's DC levels, and the DC return at X is a resistor instead of a current source. R_ret's noise is not cancelled and takes 11% of the output noise.
+
+Loads
+  The output load RL is 54 ohm, at its headroom limit with 8.6 mA and a 0.47 V drop, and the LNA drives the mixer's transconductor gate directly instead of a 50 ohm buffer. Its gain is 10.4 dB at tt, which leaves the chain about 19 dB, so the rest is spent on linearity. M3 is degenerated by 15 ohm because its gate sees about three times the swing at X at 2.44 GHz.
+
+Bias
+  Every current comes from the beta-multiplier through a diode-connected device in each block, and each gate is set by a replica (M1's by a 1/16 replica with 16 times R_ret). The constant-gm bias holds the transconductances over temperature and the gains are resistor ratios, so the gain tracks the resistor corner, at the cost of I R drops that move as 1/(mu R), 0.5 times typical at ss_cold and up to 1.8 times at the fast, hot, 1.08 V crossing. The mirrors are 0.6 um long, a balance between supply sensitivity and the wake-up time of the gate node.
+
+Input capacitance
+  The extracted layout adds, at the input nodes, ANT 59 fF (of which 32 fF lies across the closed series device to RX), RX 46 fF in the switch and 65 fF at the LNA's input plate, and X 244 fF, 112 fF of it the input MIM's bottom plate. Nothing is drawn under the input MIM. The drawn LNA adds 943 fF of wiring in all and costs 0.6 dB of S11 at tt, from -10.39 dB on the schematic to -9.83 dB extracted. The input capacitor is 15 pF in 16 units, so that its series reactance stays near 4 ohm in the match.
+
+Layout
+------
+
+.. figure:: plots/layout_ortal_trsw.png
+
+   T/R switch, 559 um2, from ``layout/ortal_trsw.tcl``.
+
+.. figure:: plots/layout_ortal_lna.png
+
+   LNA, 45,127 um2, from ``layout/ortal_lna.tcl``. The input MIM, M2's coupling capacitor and the RC loads take most of the area.
+
+Both cells are DRC clean and match their schematics in LVS, and every part of their N+ lies within 2.44 um of a substrate tie.

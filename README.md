@@ -62,21 +62,26 @@ Everything still open is listed, with its reason, in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
-| `make` | netlists the xschem cells, builds the sequencer library for d_cosim, draws and extracts the switch and the LNA, and runs the receive bench at tt |
+| `make` | netlists the xschem cells, builds the sequencer library for d_cosim, compiles the Verilog-A model with OpenVAF, draws and extracts the switch and the LNA, and runs the receive bench at tt |
 | `make test` | runs the project's own tests (`tests/run.tcl`) and `signoff run` on every configuration in `signoff/` |
 | `make crossings` | runs match, noise, startup, wakeup and receive at tt and the four crossings, outside CI (results in `doc/crossings.rst`) |
 | `make tone-off-cold` | the tone-off pair of receive runs at ss_cold, outside CI |
+| `make fault-model` | the model bench at tt on a copy with the planted mixer fault and on the project, side by side, outside CI (about 20 CPU min) |
+| `make datasheet-figures` | the chain noise estimate at tt and the switch's compression at every corner, outside CI |
+| `make plots` | the datasheet's PNG curves in `doc/plots/`, by `doc/plots/plots.tcl`, after a model bench run at tt (`signoff sim signoff/ortal.toml model --corner tt`); needs gnuplot (Debian's gnuplot-nox) |
 
 `.ci/run` installs what CI needs and calls `make test`. CI prints `signoff/pending`, the list of every row not met yet and every part not built yet.
 
 The project needs these tools of the chip machine, used where they are installed:
 
 - `signoff`, the sign-off command. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
-- xschem, ngspice 45 with d_cosim, Verilator, Magic, netgen, KLayout, Tcl 8.6, and the IHP SG13G2 kit under `$PDK_ROOT`.
+- xschem, ngspice 45 with d_cosim, Verilator, OpenVAF, Icarus Verilog, Yosys with its built-in slang front end, OpenROAD and OpenROAD-flow-scripts under `$FLOW_HOME`, Magic, netgen, KLayout, Tcl 8.6 with tcllib, and the IHP SG13G2 kit under `$PDK_ROOT`.
 
 ## Design
 
-The leaf cells are xschem schematics in `xschem/`, drawn by their topology with each size's reason beside its device. The analog top `spice/ortal_rx.spice` is hand-written and joins the cells, with one supply pin for each biased block and estimated wire loads on the nets between blocks. The sequencer is `rtl/ortal_sequencer.sv`, and `rtl/ortal_sequencer_cosim.sv` wraps it in one input vector and one output vector for d_cosim.
+The datasheet is `doc/datasheet.rst`.
+
+The leaf cells are xschem schematics in `xschem/`, drawn by their topology with each size's reason beside its device. The analog top `spice/ortal_rx.spice` is hand-written and joins the cells, with one supply pin for each biased block and estimated wire loads on the nets between blocks. The sequencer is `rtl/ortal_sequencer.sv`, and `rtl/ortal_sequencer_cosim.sv` wraps it in one input vector and one output vector for d_cosim. `flow/` runs the kit's stock OpenROAD flow on it (`flow/config.mk`, `flow/constraint.sdc`, and `flow/run.tcl`, which prints the routing violations and the worst setup and hold slack over the slow and fast corners). The Verilog-A model is `model/ortal_rx.va`, and `model/fit.tcl` holds the cubic fit and the IIP3 arithmetic that the model bench uses.
 
 The switch and the LNA are drawn by one Magic Tcl script each (`layout/ortal_trsw.tcl`, `layout/ortal_lna.tcl`), which places the kit's generator devices and wires them, with each replica beside its device, the LNA's mirror fingers interdigitated and nothing under the input MIM. `layout/extblock.tcl` adds the EXTBlock layer over each resistor body, which Magic leaves out, and `layout/extract.tcl` extracts capacitance and merges fingers. `make` builds both into `build/layout/`.
 
@@ -95,7 +100,12 @@ The benches in `tb/` are plain ngspice decks:
 | trsw_match | switch alone in receive, RX and TX in 50 ohm, .ac | s11_db | ortal_trsw |
 | lna_match | LNA alone from 50 ohm, biased by ortal_bias, loaded by the mixer | s11_db | ortal_lna |
 | rules | command: `layout/rules.tcl` on the built GDS | lub_worst_um, wide_metal_errors | ortal_trsw, ortal_lna |
-| mixer | LO buffer and mixer fed by ortal_bias, tone from 50 ohm | mixer_gain_db, currents | ortal, read by no row yet, so `signoff run` does not run it |
+| model | command: `tb/model.tcl` runs `compression_rf` (switch and LNA in ortal_rx, LO static, tone stepped from -40 to -10 dBm), `compression_mixer` (LO buffer and mixer fed by ortal_bias, through the LNA's load resistor, 30 to 200 mV), fits a gain and a cubic to each block, runs `model_tones` (the Verilog-A model, one tone for the gain and two for IIP3) and `receive` on transistors | iip3_dbm, gain_error_db, and each block's fit | ortal |
+| sequencer_tb | command: Icarus, self-checking bench of the sequencer around a model of the blocks' enables and settling | failures | ortal, no corners |
+| sequencer_reset | command: Icarus, 64 copies of the sequencer with their inputs at 0, 1, X and Z through reset | unknown_outputs | ortal, no corners |
+| sequencer_flow | command: `flow/run.tcl`, the kit's stock OpenROAD flow on the sequencer at the slow and fast corners with a 5% derate | violations, setup_slack_ns, hold_slack_ns | ortal, no corners |
+| chain_noise | switch, LNA and mixer with the mixer's switches held static, .noise at LNA_OUT and at the IF | chain noise figure estimate and the mixer's lines | ortal, read by no row, so `signoff run` does not run it (`make datasheet-figures`) |
+| switch_compression | switch alone, RX and TX in 50 ohm, tone stepped from -10 to +14 dBm | gain and compression at each step | ortal_trsw, read by no row (`make datasheet-figures`) |
 
 Headroom and noise shares read devices by their schematic names, so they run in `signoff/ortal_crossings.toml`, on the schematic, at tt and the four crossings that the specification's ranges allow (slow, cold and 1.32 V; fast, hot and 1.08 V; slow and hot with fast passives; fast and cold with slow passives). In the same CI run its least margins were 0.039 V (bias M11) and 0.041 V (LO tail) at slow-hot-fast-passives, and the common-gate device's share of the LNA's output noise was at most 1.9%, which shows the cancelling at work. In that run the shares at tt were M2 0.20, R_ret 0.11, R1 0.11, RL 0.08, switch 0.06 and M3 0.03, with the source at 0.38, and the mixer's differential IF offset under mismatch had a sigma of 9.7 mV at tt (10 fixed-seed samples), all on the schematic.
 
