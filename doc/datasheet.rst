@@ -90,51 +90,102 @@ Results
 
    * - Figure
      - Specification
-     - Typical (tt)
-     - Worst (corner)
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
      - Source
-   * - Wake-up, ENABLE to ready
-     - 2 us or less
-     - 0.844 us
-     - 0.844 us (ss_cold)
+   * - Wake-up, ENABLE to ready (us)
+     - 2 or less
+     - 0.844
+     - 0.844
+     - 0.844
+     - 0.844
+     - 0.844
      - extracted
-   * - Conversion gain, antenna to IF
-     - 10 dB or more
-     - 18.2 dB
-     - 16.5 dB (ss_cold)
+   * - Clean wake-up after an abort (us)
+     - 2 or less
+     - 0.844
+     - 0.844
+     - 0.844
+     - 0.844
+     - 0.844
      - extracted
-   * - S11, 2.40 to 2.48 GHz
-     - -7 dB or less
-     - -9.83 dB
-     - -9.48 dB (ss_cold)
+   * - Conversion gain, antenna to IF (dB)
+     - 10 or more
+     - 18.18
+     - 16.55
+     - 18.18
+     - 17.61
+     - 19.07
      - extracted
-   * - Noise figure, switch and LNA at 2.44 GHz
-     - 6 dB or less
-     - 4.47 dB
-     - 5.23 dB (ss_hot)
+   * - S11, 2.40 to 2.48 GHz (dB)
+     - -7 or less
+     - -9.83
+     - -9.48
+     - -9.79
+     - -9.96
+     - -9.89
      - extracted
-   * - IIP3 of the chain
-     - -16 dBm or more
-     - -6.5 dBm
-     -
+   * - Noise figure, switch and LNA at 2.44 GHz (dB)
+     - 6 or less
+     - 4.47
+     - 4.18
+     - 5.23
+     - 3.77
+     - 4.82
+     - extracted
+   * - IIP3 of the chain (dBm)
+     - -16 or more
+     - -6.47
+     - -6.81
+     - -6.29
+     - -6.99
+     - -6.22
      - model
-   * - Model gain against transistors
-     - 1 dB or less
-     - 0.19 dB
-     -
+   * - Model gain against transistors (dB)
+     - 1 or less
+     - 0.19
+     - 0.47
+     - 0.14
+     - 0.26
+     - 0.08
      - model and extracted
-   * - Active power
-     - 24 mW or less at tt
-     - 18.4 mW
+   * - Active power (mW)
+     - 24 or less at tt
+     - 18.36
+     -
+     -
+     -
      -
      - extracted
-   * - Sleep current
-     - 10 uA or less at ff_hot
+   * - Sleep current (uA)
+     - 10 or less at ff_hot
      -
-     - 1.83 uA (ff_hot)
+     -
+     -
+     -
+     - 1.83
+     - extracted
+   * - Current after an abort, before the next wake-up (uA)
+     - 10 or less
+     - 0.035
+     - 0.006
+     - 0.070
+     - 0.014
+     - 1.83
+     - extracted
+   * - Bias start-up after a slow ramp, against the pinned copy
+     - 0.98 to 1.02
+     - 1.00
+     - 1.00
+     - 1.00
+     - 1.00
+     - 1.00
      - extracted
 
-The transistor figures come from ``.ci/run`` on a clean clone of commit c504293, and the model's from ``signoff sim signoff/ortal.toml model --corner tt`` on the sources of this commit.
+The sequencer's rows have no corner. Its self-checking bench reports 0 failed checks, its reset test 0 unknown outputs, and its OpenROAD flow 0 routing violations with a worst setup slack of 14.16 ns and a worst hold slack of 0.122 ns over the slow and fast corners with a 5% derate, on a 31.25 ns clock. Every figure on this page comes from ``.ci/run`` on a clean clone of commit 396ef2c (2026-12-25) unless it names another run. The mismatch runs at tt (10 fixed-seed samples, extracted) give an S11 no worse than -9.73 dB and a noise figure of 4.70 dB at the mean plus three sigma.
 
 Conversion gain is the 2 MHz component of the differential IF voltage over one IF period from the operating point, against half the EMF of the 50 ohm antenna source. The noise figure uses the IEEE definition with the source at 290 K. Wake-up runs from the rise of ENABLE until READY is high and every block's supply current stays within 2% of its operating point, for the worse of two ENABLE phases against the clock.
 
@@ -149,7 +200,7 @@ Each curve is drawn by ``doc/plots/plots.tcl`` (``make plots``), which runs its 
 
 .. figure:: plots/gain_compression.png
 
-   Conversion gain against available input power, model, with the parameters fitted by the model bench at tt.
+   Conversion gain against available input power, model, with the parameters fitted by the model bench at tt. The steps stop at -12.5 dBm, near the top of the mixer's fitted range.
 
 .. figure:: plots/wakeup_currents.png
 
@@ -204,12 +255,12 @@ The mixer is a clocked circuit, and ngspice has no periodic noise analysis, so t
    * - Chain, without the bleeder's noise
      - 8.18 dB
 
-The bleeder carries part of the switch current past the IF loads so that the stack fits at ss_hot, and its channel noise enters the common node like the signal. Source degeneration of the bleeder (about 80 ohm and 0.1 V) would cut its noise current by about 40%, which we leave for a later revision, since no row of the chain moves. These figures come from ``make datasheet-figures`` at tt on the commit that the results table names.
+The bleeder carries part of the switch current past the IF loads so that the stack fits at ss_hot, and its channel noise enters the common node like the signal. Source degeneration of the bleeder (about 80 ohm and 0.1 V) would cut its noise current by about 40%, which we leave for a later revision, since no row of the chain moves. These figures come from ``make datasheet-figures`` at tt, run on the sources of commit 248f399.
 
 Linearity
 ---------
 
-The chain's IIP3 is judged on the model. The model bench fits a gain and a third-order coefficient to each block from single-tone compression runs at the corner: the switch and the LNA with the LO static, stepped from -40 to -10 dBm, and the mixer with its LO buffer running, fed through the LNA's load resistor and biased by ``ortal_bias``, stepped from 30 to 200 mV. At tt the fits are:
+The chain's IIP3 is judged on the model. The model bench fits a gain and a third-order coefficient to each block from single-tone compression runs at the corner: the switch and the LNA with the LO static, stepped from -40 to -10 dBm, and the mixer with its LO buffer running, fed through the LNA's load resistor and biased by ``ortal_bias``, stepped from 30 to 200 mV. At tt the fits of the CI run are:
 
 .. list-table::
    :header-rows: 1
@@ -231,9 +282,9 @@ The chain's IIP3 is judged on the model. The model bench fits a gain and a third
      - -15.1 /V^2
      - 482 mV peak
 
-The cascade of the three fits gives -7.1 dBm, and the model's two-tone run at 2.442 and 2.443 GHz gives -6.5 dBm at tt, against the -16 dBm row. Referred to the ANT node, the mixer's 482 mV is 157 mV and the LNA's 347 mV is 376 mV, so the mixer limits the chain. Its switches carry only the current that the bleeder leaves, and the RF current's trough clips first.
+The cascade of the three fits gives -7.1 dBm, and the model's two-tone run at 2.442 and 2.443 GHz gives -6.5 dBm at tt, against the -16 dBm row. Over the corners the chain's IIP3 lies between -6.99 dBm (ff_cold) and -6.22 dBm (ff_hot). Referred to the ANT node, the mixer's 482 mV is 157 mV and the LNA's 347 mV is 376 mV, so the mixer limits the chain. Its switches carry only the current that the bleeder leaves, and the RF current's trough clips first.
 
-The switch alone, extracted, with RX and TX in 50 ohm, compresses as below (``switch_compression``, ``make datasheet-figures``). It loses 1 dB near +8.5 dBm at ss_hot and near +10 dBm at tt, once the transmit arm's series device, whose gate sits at VSS, conducts on the negative swing of ANT. No receive row needs more, and a transmit path on the same switch needs biased or stacked arms.
+The switch alone, extracted, with RX and TX in 50 ohm, compresses as below (``switch_compression``, ``make datasheet-figures`` on the sources of commit 248f399). It loses 1 dB near +8.5 dBm at ss_hot and near +10 dBm at tt, once the transmit arm's series device, whose gate sits at VSS, conducts on the negative swing of ANT. No receive row needs more, and a transmit path on the same switch needs biased or stacked arms.
 
 .. list-table::
    :header-rows: 1
@@ -276,7 +327,7 @@ Power, sleep and wake-up energy
 
 At tt the receiver draws 18.4 mW from its four supplies, most of it in the LNA (about 10 mA), with the LO buffer near 2.8 mA, the mixer near 2 mA and the bias near 60 uA (``wakeup_currents.png``). In sleep every block gates its mirror and pulls its gates to the off rail, so only leakage is left, 1.83 uA at ff_hot, the worst corner, which is 2.2 uW.
 
-A wake-up from the rise of ENABLE to READY costs 5.6 nJ of analog supply energy at tt (``make plots``, extracted), about the energy of 0.30 us of reception, since the LNA, mixer and LO buffer only turn on in the last 0.4 us. A receiver that wakes every millisecond and listens for 10 us draws about 0.19 mW on average at tt, of which the wake-ups are 3%.
+A wake-up from the rise of ENABLE to READY costs 5.6 nJ of analog supply energy at tt (``make plots`` on commit 248f399, extracted), about the energy of 0.30 us of reception, since the LNA, mixer and LO buffer only turn on in the last 0.4 us. A receiver that wakes every millisecond and listens for 10 us draws about 0.19 mW on average at tt, of which the wake-ups are 3%.
 
 Verilog-A model
 ---------------

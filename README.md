@@ -16,7 +16,7 @@ LO_INP, LO_INN ---------------------------[ortal_lobuf]-- EN_LO
 
 ## Results
 
-Conversion gain, S11 and the noise figure are simulated with the T/R switch and the LNA from their extracted layouts (capacitance only, with each device's fingers merged, see below) and the mixer, LO buffer and bias from their schematics, with the kit's junction areas and estimated wire loads between the blocks. signoff's table labels these "on the schematic", since part of the chain is. Every other figure comes from the same netlists. All come from `.ci/run` on a clean clone of commit c504293 (2026-12-25), over the five locked corners: tt (1.2 V, 27 C), ss_cold and ss_hot (1.08 V, -40 and 85 C, resistors and capacitors wcs), ff_cold and ff_hot (1.32 V, -40 and 85 C, bcs).
+Conversion gain, S11 and the noise figure are simulated with the T/R switch and the LNA from their extracted layouts (capacitance only, with each device's fingers merged, see below) and the mixer, LO buffer and bias from their schematics, with the kit's junction areas and estimated wire loads between the blocks. signoff's table labels these "on the schematic", since part of the chain is. Every other figure comes from the same netlists. IIP3 comes from the Verilog-A model, fitted by the model bench at each corner on the same netlists. All come from `.ci/run` on a clean clone of commit 396ef2c (2026-12-25), over the five locked corners: tt (1.2 V, 27 C), ss_cold and ss_hot (1.08 V, -40 and 85 C, resistors and capacitors wcs), ff_cold and ff_hot (1.32 V, -40 and 85 C, bcs).
 
 | Row | Specification | Worst (corner) | Typical | Status |
 |---|---|---|---|---|
@@ -24,14 +24,18 @@ Conversion gain, S11 and the noise figure are simulated with the T/R switch and 
 | Conversion gain, antenna to IF | 10 dB or more | 16.5 dB (ss_cold) | 18.2 dB | met, switch and LNA extracted |
 | S11, 2.40 to 2.48 GHz | -7 dB or less | -9.48 dB (ss_cold) | -9.83 dB | met, switch and LNA extracted |
 | Noise figure, switch and LNA at 2.44 GHz | 6 dB or less | 5.23 dB (ss_hot) | 4.47 dB | met, switch and LNA extracted; the 4.5 dB stretch is missed at ss_hot and ff_hot (4.82 dB) |
-| IIP3 of the chain, model | -16 dBm or more | | | not measured: the model is not built yet |
+| IIP3 of the chain, model | -16 dBm or more | -6.99 dBm (ff_cold) | -6.47 dBm | met |
 | Active power, typical | 24 mW or less | | 18.4 mW | met |
 | Sleep current, ff_hot | 10 uA or less | 1.83 uA (ff_hot) | | met |
 | Clean wake-up after an aborted one, worse of two ENABLE phases | 2 us or less | 0.844 us (ss_cold) | 0.844 us | met |
 | Current after the abort, before the second wake-up | 10 uA or less | 1.83 uA (ff_hot) | 0.035 uA | met |
 | Bias start-up after a slow ramp, each of the three outputs against the pinned copy | 0.98 to 1.02 | 1.00 | 1.00 | met; the start-up fault fails it |
-| Model gain against transistors | 1 dB or less | | | not measured: the model is not built yet |
-| Sequencer bench, reset test, flow and slack | | | | not built yet |
+| Model gain against transistors | 1 dB or less | 0.47 dB (ss_cold) | 0.19 dB | met |
+| Sequencer self-checking bench, failed checks | 0 | 0 | | met (no corner) |
+| Sequencer reset test in Icarus, unknown outputs | 0 | 0 | | met (no corner) |
+| Sequencer OpenROAD flow, routing violations | 0 | 0 | | met |
+| Sequencer setup slack, slow and fast corners, 5% derate | 0 ns or more | 14.16 ns | | met |
+| Sequencer hold slack, slow and fast corners, 5% derate | 0 ns or more | 0.122 ns | | met |
 
 The project's own rows in the same run:
 
@@ -55,6 +59,29 @@ Each drawn cell has a configuration of its own, signed off in the same run on it
 The extraction adds these capacitances at the input nodes, to every other net (to VSS in brackets): ANT 59 fF (3 fF), of which 32 fF lies across the closed series device to RX; RX 46 fF (8 fF) in the switch and 65 fF (22 fF) at the LNA's input plate; X 244 fF (112 fF from the input MIM's bottom plate). The drawn LNA adds 943 fF of wiring in all, and costs 0.6 dB of S11 at tt against its schematic (-10.39 dB).
 
 signoff's own extraction writes each finger as an instance, and the kit's model then adds its fringe and junction terms once per finger, so with the same wiring it reads lna_match 1.4 dB worse (-8.30 dB at ff_hot) and costs 3.4 times the CPU of a receive run. The cells are signed off on `layout/extract.tcl`, which merges the fingers into one instance with w and ng as the schematic writes it, and which signoff checks against the schematic and against Magic's capacitance. The kit's KLayout deck passes LU.b for a whole N+ polygon when any part of it is near a tie, and with its default shielding it misses a wide line facing another wide line, so `layout/rules.tcl` measures both rules on every part of the shapes.
+
+### Planted faults
+
+Each is a patch in `tests/faults/` that `signoff run` applies to a copy, and each was caught in the CI run above.
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| bias_startup_open | the drain wire of the bias start-up device M25 ends on a net of its own instead of the PMOS mirror gate | bias_startup, at four corners (leakage starts the core at ff_hot) |
+| mixer_bleeder_width | the mixer's PMOS bleeder entered as 5 um in 5 fingers instead of 50 um in 50 | mixer_rf_headroom in `signoff/ortal_crossings.toml`, whose margin falls from +70 mV to -2 mV at slow-hot-fast-passives |
+| trsw_return_via | the via that joins RX to the return resistor RRETURNRX left out of the switch layout | LVS of ortal_trsw |
+| sequencer_clear_reset_only | the sequencer's output registers cleared asynchronously by RST_N alone, no longer by ENABLE low, so they stay high while the clock is stopped | logic_bench (775 failed checks) |
+
+The mixer fault also moves the model. `make fault-model` at tt, run on the sources of commit 248f399, gave these model bench figures for the project and the patched copy:
+
+| Figure | Project | With the fault |
+|---|---|---|
+| Mixer gain, LNA_OUT to IF | 8.42 dB | 8.80 dB |
+| Mixer IIP3 at its input | 482 mV | 457 mV |
+| Chain IIP3, model | -6.47 dBm | -6.99 dBm |
+| Model conversion gain | 18.00 dB | 18.54 dB |
+| Transistor chain conversion gain | 18.18 dB | 18.59 dB |
+
+The narrow bleeder leaves the switches nearly the whole transconductor current, so the gain rises a little and the IF loads' larger drop costs linearity. No row of the chain is missed at tt, which is why the fault is caught by the headroom row.
 
 Everything still open is listed, with its reason, in `signoff/pending`.
 
@@ -115,7 +142,7 @@ Design notes are in `doc/design_review.rst` (the reviews and what covers each fa
 
 ## CPU time
 
-These were measured on the 8-core machine that CI runs on, in single runs of `signoff sim` at tt on commit 076e66b, whose benches differ from the final ones only in how a failed measure is cleared, and in the CI run above.
+These were measured on the 8-core machine that CI runs on, in single runs of `signoff sim` at tt (commit 076e66b for the first six rows, whose benches differ from the final ones only in how a failed measure is cleared, and the sources of commit 248f399 for the model bench), and in the CI run above.
 
 | Run | Plan (CPU min each) | Measured (CPU min each) |
 |---|---|---|
@@ -125,6 +152,9 @@ These were measured on the 8-core machine that CI runs on, in single runs of `si
 | match at tt with its two supplies and 10 mismatch samples | 0.1 | 0.2 |
 | noise at tt, likewise | 0.1 | 0.2 |
 | startup at tt | 0.1 | 0.1 |
+| model at tt: switch and LNA compression, mixer compression (three steps of 550 ns), the receive chain, and the model | 10 | 10.0 (597 s), of which the mixer's steps take about 7 and the chain about 3 |
+| sequencer_tb, sequencer_reset | | under 0.1 each |
+| sequencer_flow, the OpenROAD flow with two threads | | 1.6 (95 s CPU, 59 s of wall time in CI) |
 | `signoff run signoff/ortal_crossings.toml`, every corner | | 0.2 |
 
-The whole CI run (`.ci/run` on a clean clone with an empty HOME) took 11.3 min of wall time and 41.5 CPU min: the build with both layouts, the project's 96 tests with the tone-off pair of receive runs at tt, and `signoff run` on the four configurations (the chain's spec checks took 305 s of wall time). The plan's table comes to about 110 CPU min once the model bench and the sequencer flow are added, which is within the 120 CPU min that a 2-core CI machine allows.
+The whole CI run (`.ci/run` on a clean clone of 396ef2c with an empty HOME) took 17.6 min of wall time and 79.5 CPU min: the build with both layouts and the model, the project's 168 tests with the tone-off pair of receive runs at tt, and `signoff run` on the four configurations (the chain's spec checks took 824 s of wall time, most of it the model bench's five corners in parallel). On a 2-core machine the same work would take about 40 min of wall time, within the 120 CPU min that the plan allows.
