@@ -113,10 +113,12 @@ fault-model: netlist cosim model layout
 # The gain curve needs the model bench's fits at tt, about 10 CPU minutes, so
 # that bench is run first (signoff sim signoff/ortal.toml model --corner tt).
 # gnuplot comes from Debian's gnuplot-nox.
-MODEL_PARAMS := build/signoff/ortal.sim.model/spec/model/tt/params.spice
+# Its run folder also holds signoff's header and netlists for tt, which the
+# plot decks use.
+MODEL_RUN := build/signoff/ortal.sim.model/spec/model/tt
 .PHONY: plots
 plots: netlist cosim model layout
-	tclsh doc/plots/plots.tcl $(CURDIR) build/plots $(MODEL_PARAMS)
+	tclsh doc/plots/plots.tcl $(CURDIR) build/plots $(MODEL_RUN)
 
 # TESTS AND SIGN-OFF
 test: tests signoff

@@ -192,7 +192,7 @@ Conversion gain is the 2 MHz component of the differential IF voltage over one I
 Curves
 ------
 
-Each curve is drawn by ``doc/plots/plots.tcl`` (``make plots``), which runs its own decks at tt.
+Each curve is drawn by ``doc/plots/plots.tcl`` (``make plots``), which runs its own decks at tt on the header and netlists of the model bench's run at tt.
 
 .. figure:: plots/s11_nf.png
 

@@ -6,6 +6,12 @@ source [file join [file dirname [file normalize [info script]]] .. model fit.tcl
 set if_pole 33e6
 
 # OUTPUT READING
+proc check_number {context value} {
+  if {![string is double -strict $value] || [catch {expr {abs($value) < Inf}} finite] || !$finite} {
+    error "$context: '$value' is not a number"
+  }
+}
+
 # Rows printed as "TAG value value ...", each with the given number of values.
 proc step_rows {output tag count} {
   set rows {}
@@ -18,9 +24,7 @@ proc step_rows {output tag count} {
       error "$tag: expected $count values, got '[string trim $line]'"
     }
     foreach value $values {
-      if {![string is double -strict $value] || [catch {expr {abs($value) < Inf}} finite] || !$finite} {
-        error "$tag: '$value' is not a number in '[string trim $line]'"
-      }
+      check_number "$tag row '[string trim $line]'" $value
     }
     lappend rows $values
   }
@@ -37,9 +41,10 @@ proc printed_value {output name} {
       set found $value
     }
   }
-  if {$found eq "" || ![string is double -strict $found] || [catch {expr {abs($found) < Inf}} finite] || !$finite} {
-    error "$name: not printed as a number"
+  if {$found eq ""} {
+    error "$name: not printed"
   }
+  check_number $name $found
   return $found
 }
 

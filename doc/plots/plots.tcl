@@ -1,11 +1,12 @@
 if {[llength $argv] != 3} {
-  puts stderr "usage: tclsh doc/plots/plots.tcl ROOT RUN_FOLDER MODEL_PARAMS"
+  puts stderr "usage: tclsh doc/plots/plots.tcl ROOT RUN_FOLDER MODEL_RUN_FOLDER"
   exit 2
 }
-lassign $argv root_argument run_argument params_argument
+lassign $argv root_argument run_argument model_argument
 set root [file normalize $root_argument]
 set run [file normalize $run_argument]
-set params [file normalize $params_argument]
+set model_run [file normalize $model_argument]
+set params [file join $model_run params.spice]
 set plots [file join $root doc plots]
 
 if {![info exists env(PDK_ROOT)]} {
@@ -15,7 +16,7 @@ if {![info exists env(PYTHON_EXE)]} {
   set env(PYTHON_EXE) /opt/eda/bin/python3
 }
 
-# simulate, printed_value, step_rows and write_spiceinit
+# simulate, printed_value, step_rows, check_number and write_spiceinit
 source [file join $root tb model.tcl]
 
 # OUTPUTS
@@ -33,33 +34,32 @@ proc need_file {path hint} {
 }
 
 set extracted {ortal_trsw ortal_lna}
-set schematic {ortal_mixer ortal_lobuf ortal_bias}
 foreach cell $extracted {
-  need_file [file join $root build layout $cell.extracted.spice] "run make layout"
   need_file [file join $root build layout $cell.gds] "run make layout"
-}
-foreach cell $schematic {
-  need_file [file join $root build xschem $cell.spice] "run make netlist"
 }
 need_file [file join $root build rtl ortal_sequencer_cosim.so] "run make cosim"
 need_file [file join $root build model ortal_rx.osdi] "run make model"
-need_file $params "the model bench writes it: signoff sim signoff/ortal.toml model --corner tt"
+# The model bench's run at tt holds signoff's own header and netlists for
+# that corner beside the fitted parameters, so every deck here uses them.
+foreach name {header.spice cells.spice params.spice} {
+  need_file [file join $model_run $name] "the model bench writes it: signoff sim signoff/ortal.toml model --corner tt"
+}
+set handle [open [file join $model_run header.spice]]
+set corner_line [gets $handle]
+close $handle
+if {$corner_line ne "* tt"} {
+  puts stderr "plots: [file join $model_run header.spice] is not the header of tt"
+  exit 1
+}
 
-# The model bench writes its parameters for the supply of its corner, so a
-# supply other than 1.2 V means another corner.
 set handle [open $params]
 set params_text [read $handle]
 close $handle
-foreach name {vdd switch_a1 switch_a3 lna_a1 lna_a3 mixer_a1 mixer_a3 if_pole} {
+foreach name {switch_a1 switch_a3 lna_a1 lna_a3 mixer_a1 mixer_a3 if_pole} {
   if {![regexp "\[ \t\]$name=(\\S+)" $params_text -> value] || ![string is double -strict $value]} {
     puts stderr "plots: $params has no number for $name"
     exit 1
   }
-}
-regexp {[ \t]vdd=(\S+)} $params_text -> params_vdd
-if {$params_vdd != 1.2} {
-  puts stderr "plots: $params has vdd=$params_vdd, so it is not from tt"
-  exit 1
 }
 
 set stdcells [file join $env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
@@ -92,44 +92,6 @@ proc run_name {root} {
 set run_name [run_name $root]
 
 # DECKS
-# The header holds the same lines as signoff's for tt, 1.2 V and 27 C.
-proc spice_options {root} {
-  set handle [open [file join $root signoff ortal.toml]]
-  set text [read $handle]
-  close $handle
-  if {![regexp -line {^options\s*=\s*"([^"]*)"} $text -> options]} {
-    error "no \[spice\] options in signoff/ortal.toml"
-  }
-  return $options
-}
-
-proc write_header {folder root} {
-  set models [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
-  set handle [open [file join $folder header.spice] w]
-  puts $handle "* tt"
-  foreach {library section} {MOSlv mos_tt MOShv mos_tt RES res_typ CAP cap_typ HBT hbt_typ DIO dio_tt} {
-    puts $handle ".lib [file join $models corner$library.lib] $section"
-  }
-  puts $handle ".include [file join $models sg13g2_bondpad.lib]"
-  puts $handle ".option seed=1 [spice_options $root]"
-  puts $handle ".temp 27"
-  puts $handle ".param vdd=1.2"
-  close $handle
-}
-
-# Switch and LNA from their extraction with fingers merged, the rest from
-# the schematic, as in signoff/ortal.toml.
-proc write_cells {folder root extracted schematic} {
-  set handle [open [file join $folder cells.spice] w]
-  foreach cell $extracted {
-    puts $handle [read_text [file join $root build layout $cell.extracted.spice]]
-  }
-  foreach cell $schematic {
-    puts $handle [read_text [file join $root build xschem $cell.spice]]
-  }
-  close $handle
-}
-
 proc read_text {path} {
   set handle [open $path]
   set text [read $handle]
@@ -179,9 +141,7 @@ proc read_rows {path count} {
       error "$path: expected $count values, got '$line'"
     }
     foreach value $values {
-      if {![string is double -strict $value] || [catch {expr {abs($value) < Inf}} finite] || !$finite} {
-        error "$path: '$value' is not a number"
-      }
+      check_number $path $value
     }
     lappend rows $values
   }
@@ -238,8 +198,8 @@ set conditions "tt, 1.2 V, 27 C"
 set core "switch and LNA from their extraction (fingers merged), mixer, LO buffer and bias from the schematic"
 
 write_spiceinit $run
-write_header $run $root
-write_cells $run $root $extracted $schematic
+file copy -force [file join $model_run header.spice] [file join $run header.spice]
+file copy -force [file join $model_run cells.spice] [file join $run cells.spice]
 
 # S11 AND NOISE FIGURE
 write_plot_deck $run s11_nf_sweep $root [list header.spice cells.spice]

@@ -95,7 +95,7 @@ Everything still open is listed, with its reason, in `signoff/pending`.
 | `make tone-off-cold` | the tone-off pair of receive runs at ss_cold, outside CI |
 | `make fault-model` | the model bench at tt on a copy with the planted mixer fault and on the project, side by side, outside CI (about 20 CPU min) |
 | `make datasheet-figures` | the chain noise estimate at tt and the switch's compression at every corner, outside CI |
-| `make plots` | the datasheet's PNG curves in `doc/plots/`, by `doc/plots/plots.tcl`, after a model bench run at tt (`signoff sim signoff/ortal.toml model --corner tt`); needs gnuplot (Debian's gnuplot-nox) |
+| `make plots` | the datasheet's PNG curves in `doc/plots/`, by `doc/plots/plots.tcl`, after a model bench run at tt (`signoff sim signoff/ortal.toml model --corner tt`), whose run folder gives the fits and signoff's own header and netlists for tt; needs gnuplot (Debian's gnuplot-nox) |
 
 `.ci/run` installs what CI needs and calls `make test`. CI prints `signoff/pending`, the list of every row not met yet and every part not built yet.
 
