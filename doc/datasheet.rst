@@ -327,7 +327,7 @@ Power, sleep and wake-up energy
 
 At tt the receiver draws 18.4 mW from its four supplies, most of it in the LNA (about 10 mA), with the LO buffer near 2.8 mA, the mixer near 2 mA and the bias near 60 uA (``wakeup_currents.png``). In sleep every block gates its mirror and pulls its gates to the off rail, so only leakage is left, 1.83 uA at ff_hot, the worst corner, which is 2.2 uW.
 
-A wake-up from the rise of ENABLE to READY costs 5.6 nJ of analog supply energy at tt (``make plots`` on commit 248f399, extracted), about the energy of 0.30 us of reception, since the LNA, mixer and LO buffer only turn on in the last 0.4 us. A receiver that wakes every millisecond and listens for 10 us draws about 0.19 mW on average at tt, of which the wake-ups are 3%.
+A wake-up from the rise of ENABLE to READY costs 5.6 nJ of analog supply energy at tt (``make plots`` on commit 3fd442f, extracted), about the energy of 0.30 us of reception, since the LNA, mixer and LO buffer only turn on in the last 0.4 us. A receiver that wakes every millisecond and listens for 10 us draws about 0.19 mW on average at tt, of which the wake-ups are 3%.
 
 Verilog-A model
 ---------------
