@@ -185,7 +185,7 @@ Results
      - 1.00
      - extracted
 
-The sequencer's rows have no corner. Its self-checking bench reports 0 failed checks, its reset test 0 unknown outputs, and its OpenROAD flow 0 routing violations with a worst setup slack of 14.16 ns and a worst hold slack of 0.122 ns over the slow and fast corners with a 5% derate, on a 31.25 ns clock. Every figure on this page comes from ``.ci/run`` on a clean clone of commit 396ef2c (2026-12-25) unless it names another run. The mismatch runs at tt (10 fixed-seed samples, extracted) give an S11 no worse than -9.73 dB and a noise figure of 4.70 dB at the mean plus three sigma.
+The sequencer's rows have no corner. Its self-checking bench reports 0 failed checks, its reset test 0 unknown outputs, and its OpenROAD flow 0 routing violations with a worst setup slack of 14.16 ns and a worst hold slack of 0.122 ns over the slow and fast corners with a 5% derate, on a 31.25 ns clock. Every figure on this page comes from ``.ci/run`` on a clean clone of commit cd25ccf (2026-12-25) unless it names another run. The mismatch runs at tt (10 fixed-seed samples, extracted) give an S11 no worse than -9.73 dB and a noise figure of 4.70 dB at the mean plus three sigma.
 
 Conversion gain is the 2 MHz component of the differential IF voltage over one IF period from the operating point, against half the EMF of the 50 ohm antenna source. The noise figure uses the IEEE definition with the source at 290 K. Wake-up runs from the rise of ENABLE until READY is high and every block's supply current stays within 2% of its operating point, for the worse of two ENABLE phases against the clock.
 

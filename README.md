@@ -16,7 +16,7 @@ LO_INP, LO_INN ---------------------------[ortal_lobuf]-- EN_LO
 
 ## Results
 
-Conversion gain, S11 and the noise figure are simulated with the T/R switch and the LNA from their extracted layouts (capacitance only, with each device's fingers merged, see below) and the mixer, LO buffer and bias from their schematics, with the kit's junction areas and estimated wire loads between the blocks. signoff's table labels these "on the schematic", since part of the chain is. Every other figure comes from the same netlists. IIP3 comes from the Verilog-A model, fitted by the model bench at each corner on the same netlists. All come from `.ci/run` on a clean clone of commit 396ef2c (2026-12-25), over the five locked corners: tt (1.2 V, 27 C), ss_cold and ss_hot (1.08 V, -40 and 85 C, resistors and capacitors wcs), ff_cold and ff_hot (1.32 V, -40 and 85 C, bcs).
+Conversion gain, S11 and the noise figure are simulated with the T/R switch and the LNA from their extracted layouts (capacitance only, with each device's fingers merged, see below) and the mixer, LO buffer and bias from their schematics, with the kit's junction areas and estimated wire loads between the blocks. signoff's table labels these "on the schematic", since part of the chain is. Every other figure comes from the same netlists. IIP3 comes from the Verilog-A model, fitted by the model bench at each corner on the same netlists. All come from `.ci/run` on a clean clone of commit cd25ccf (2026-12-25), over the five locked corners: tt (1.2 V, 27 C), ss_cold and ss_hot (1.08 V, -40 and 85 C, resistors and capacitors wcs), ff_cold and ff_hot (1.32 V, -40 and 85 C, bcs).
 
 | Row | Specification | Worst (corner) | Typical | Status |
 |---|---|---|---|---|
@@ -71,7 +71,7 @@ Each is a patch in `tests/faults/` that `signoff run` applies to a copy, and eac
 | trsw_return_via | the via that joins RX to the return resistor RRETURNRX left out of the switch layout | LVS of ortal_trsw |
 | sequencer_clear_reset_only | the sequencer's output registers cleared asynchronously by RST_N alone, no longer by ENABLE low, so they stay high while the clock is stopped | logic_bench (775 failed checks) |
 
-The mixer fault also moves the model. `make fault-model` at tt, run on the sources of commit 248f399, gave these model bench figures for the project and the patched copy:
+The mixer fault also moves the model. `make fault-model` at tt, run on the sources of commit 248f399, gave these model bench figures for the project and the patched copy (the fits and the chain gain from transistors with the switch and LNA extracted, the IIP3 and model gain from the model):
 
 | Figure | Project | With the fault |
 |---|---|---|
@@ -157,4 +157,4 @@ These were measured on the 8-core machine that CI runs on, in single runs of `si
 | sequencer_flow, the OpenROAD flow with two threads | | 1.6 (95 s CPU, 59 s of wall time in CI) |
 | `signoff run signoff/ortal_crossings.toml`, every corner | | 0.2 |
 
-The whole CI run (`.ci/run` on a clean clone of 396ef2c with an empty HOME) took 17.6 min of wall time and 79.5 CPU min: the build with both layouts and the model, the project's 168 tests with the tone-off pair of receive runs at tt, and `signoff run` on the four configurations (the chain's spec checks took 824 s of wall time, most of it the model bench's five corners in parallel). On a 2-core machine the same work would take about 40 min of wall time, within the 120 CPU min that the plan allows.
+The whole CI run (`.ci/run` on a clean clone of cd25ccf with an empty HOME) took 20.2 min of wall time and 90.7 CPU min: the build with both layouts and the model, the project's 168 tests with the tone-off pair of receive runs at tt, and `signoff run` on the four configurations (the chain's spec checks took 961 s of wall time, most of it the model bench's five corners in parallel). An earlier CI run on commit 396ef2c, whose benches differ only in how the model bench checks a printed number, took 17.6 min and 79.5 CPU min and gave the same figures to the digits given here, so the time moves by about 15% from run to run. On a 2-core machine the same work would take about 45 min of wall time, within the 120 CPU min that the plan allows.
