@@ -166,7 +166,7 @@ proc merge_fingers {cell} {
   set index 0
   dict for {key device} $devices {
     dict with device {
-      set line [format "XM%d %s %s %s %s %s w=%.6gu l=%s ng=%d ad=%.6gp as=%.6gp pd=%.6gu ps=%.6gu pre_layout=0" \
+      set line [format "XM%d %s %s %s %s %s w=%.6gu l=%s ng=%d ad=%.6gp as=%.6gp pd=%.6gu ps=%.6gu pre_layout=1" \
         $index $drain [lindex $key 1] $source [lindex $key 2] [lindex $key 0] \
         [expr {$w * 1e6}] $l $ng [expr {$ad * 1e12}] [expr {$as * 1e12}] [expr {$pd * 1e6}] [expr {$ps * 1e6}]]
       dict for {name setting} $extra {
