@@ -70,7 +70,7 @@ T {M1 over 16,
 I1 = 16 x 60 uA} -880 50 0 0 0.2 0.2 {}
 N -720 30 -720 80 {lab=REPLICA}
 C {lab_wire.sym} -720 60 0 1 {name=l5 sig_type=std_logic lab=REPLICA}
-C {sg13g2_pr/rppd.sym} -720 110 0 0 {name=RREPLICA w=1u l=13.35u model=rppd body=VSS b=0 m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} -720 110 0 0 {name=RREPLICA w=1u l=20.03u model=rppd body=VSS b=0 m=1 spiceprefix=X}
 N -720 140 -720 480 {lab=VSS}
 T {16 x R_ret} -810 170 0 0 0.2 0.2 {}
 N -720 -160 -600 -160 {lab=BIAS_M1}
@@ -140,21 +140,22 @@ N 160 240 300 240 {lab=X}
 N 300 240 460 240 {lab=X}
 N 460 240 1060 240 {lab=X}
 C {lab_wire.sym} 220 240 0 0 {name=l13 sig_type=std_logic lab=X}
-C {sg13g2_pr/rppd.sym} 300 330 0 0 {name=RRETURN w=4u l=3.12u model=rppd body=VSS b=0 m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 300 330 0 0 {name=RRETURN w=4u l=4.68u model=rppd body=VSS b=0 m=1 spiceprefix=X}
 N 300 240 300 300 {lab=X}
 N 300 360 300 480 {lab=VSS}
-T {220 ohm, V_X 0.22 V} 320 400 0 0 0.2 0.2 {}
+T {320 ohm, V_X 0.31 V,
+noise share 0.08} 320 400 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 440 80 0 0 {name=M1 l=0.13u w=160u ng=80 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 460 110 460 240 {lab=X}
 N 460 80 560 80 {lab=VSS}
 C {lab_pin.sym} 560 80 0 1 {name=l14 sig_type=std_logic lab=VSS}
 T {gm + gmb 15.7 mS
 at 1 mA sets the match} 480 130 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 460 -120 0 0 {name=R1 w=4u l=4.35u model=rppd body=VSS b=0 m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 460 -120 0 0 {name=R1 w=4u l=4.79u model=rppd body=VSS b=0 m=1 spiceprefix=X}
 N 460 -150 460 -480 {lab=VDD}
 N 460 -90 460 -20 {lab=Y}
 N 460 -20 460 50 {lab=Y}
-T {300 ohm, I1 R1 0.30 V,
+T {330 ohm, I1 R1 0.32 V,
 CG gain 3 at 2.44 GHz} 300 -230 0 0 0.2 0.2 {}
 N 420 80 340 80 {lab=GATE_M1}
 N 340 80 260 80 {lab=GATE_M1}
@@ -184,8 +185,8 @@ with CGATE3} 640 -200 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 920 -20 0 0 {name=M3 l=0.13u w=64u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 940 -20 1030 -20 {lab=VSS}
 C {lab_pin.sym} 1030 -20 0 1 {name=l21 sig_type=std_logic lab=VSS}
-T {1.7 mA, gm3 R1 4.8 against
-gm2 Rp 2.6 at DC, balanced
+T {1.7 mA, gm3 R1 4.2 with RDEGEN
+against gm2 Rp 2.8 at DC, balanced
 near 2.44 GHz by the pole at Y} 1000 -160 0 0 0.2 0.2 {}
 N 940 10 940 50 {lab=DEGEN}
 C {lab_wire.sym} 940 30 0 0 {name=l22 sig_type=std_logic lab=DEGEN}
