@@ -2,6 +2,7 @@
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 export TMPDIR := /tmp
+export PYTHON_EXE ?= /opt/eda/bin/python3
 
 CELLS := ortal_trsw ortal_lna ortal_mixer ortal_lobuf ortal_bias
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
@@ -77,6 +78,32 @@ crossings: netlist cosim
 	@status=0; for bench in $(CROSSING_BENCHES); do \
 	  signoff sim signoff/ortal_crossings.toml $$bench > build/crossings/$$bench.log 2>&1 || status=1; \
 	  grep -v '^Not a sign-off' build/crossings/$$bench.log; \
+	done; exit $$status
+
+# RECEIVE ON RC EXTRACTION
+# The switch and LNA finger by finger with wire resistance make a receive run
+# cost well over 20 CPU minutes, so it runs outside CI, at tt and ss_cold side
+# by side, and the README records its gain beside the merged extraction's.
+.PHONY: receive-rc
+receive-rc: netlist cosim layout
+	@mkdir -p build/receive-rc
+	signoff sim signoff/ortal_rc.toml receive --corner tt > build/receive-rc/tt.log 2>&1 & \
+	signoff sim signoff/ortal_rc.toml receive --corner ss_cold > build/receive-rc/ss_cold.log 2>&1; \
+	status=$$?; wait $$! || status=1; \
+	grep -h '^receive' build/receive-rc/tt.log build/receive-rc/ss_cold.log; exit $$status
+
+# ANTENNA RULES
+# signoff's DRC leaves the kit's antenna rules out, so they run here once on
+# each drawn cell, outside CI, with the kit's own KLayout runner.
+ANTENNA_RUNNER := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py
+.PHONY: antenna
+antenna: layout
+	@status=0; for cell in $(DRAWN); do \
+	  rm -rf build/antenna/$$cell && mkdir -p build/antenna/$$cell; \
+	  $(PYTHON_EXE) $(ANTENNA_RUNNER) --path=build/layout/$$cell.gds --topcell=$$cell --antenna_only \
+	    --run_dir=build/antenna/$$cell > build/antenna/$$cell.log 2>&1 || status=1; \
+	  grep -q 'No DRC violations' build/antenna/$$cell.log && echo "$$cell: antenna rules clean" \
+	    || { echo "$$cell: antenna rules failed, see build/antenna/$$cell.log"; status=1; }; \
 	done; exit $$status
 
 # TONE OFF AT SS_COLD
