@@ -7,7 +7,8 @@ set num_threads=1
 op
 
 * DRAIN-SOURCE MARGIN ABOVE SATURATION
-* PMOS report negative vds and vdss, so magnitudes are compared.
+* PSP gives vds and vdss of either type as magnitudes, and abs keeps the
+* margins right for a model that signs them.
 let cg_margin_v = abs(@n.xdut.xlna.xm1.nsg13_lv_nmos[vds]) - abs(@n.xdut.xlna.xm1.nsg13_lv_nmos[vdss])
 let lna_m2_margin_v = abs(@n.xdut.xlna.xm2.nsg13_lv_nmos[vds]) - abs(@n.xdut.xlna.xm2.nsg13_lv_nmos[vdss])
 let lna_m3_margin_v = abs(@n.xdut.xlna.xm3.nsg13_lv_nmos[vds]) - abs(@n.xdut.xlna.xm3.nsg13_lv_nmos[vdss])
@@ -17,6 +18,9 @@ let lo_pair_margin_v = abs(@n.xdut.xlobuf.xminp.nsg13_lv_nmos[vds]) - abs(@n.xdu
 let bias_m11_margin_v = abs(@n.xdut.xbias.xm11.nsg13_lv_pmos[vds]) - abs(@n.xdut.xbias.xm11.nsg13_lv_pmos[vdss])
 let bias_m14_margin_v = abs(@n.xdut.xbias.xm14.nsg13_lv_nmos[vds]) - abs(@n.xdut.xbias.xm14.nsg13_lv_nmos[vdss])
 let bias_unit_margin_v = abs(@n.xdut.xbias.xm13.nsg13_lv_nmos[vds]) - abs(@n.xdut.xbias.xm13.nsg13_lv_nmos[vdss])
+let bias_m12_margin_v = abs(@n.xdut.xbias.xm12.nsg13_lv_nmos[vds]) - abs(@n.xdut.xbias.xm12.nsg13_lv_nmos[vdss])
+let bias_m32_margin_v = abs(@n.xdut.xbias.xm32.nsg13_lv_nmos[vds]) - abs(@n.xdut.xbias.xm32.nsg13_lv_nmos[vdss])
+let lo_cmfeed_margin_v = abs(@n.xdut.xlobuf.xmcmfeed.nsg13_lv_pmos[vds]) - abs(@n.xdut.xlobuf.xmcmfeed.nsg13_lv_pmos[vdss])
 echo "cg_margin_v = $&cg_margin_v"
 echo "lna_m2_margin_v = $&lna_m2_margin_v"
 echo "lna_m3_margin_v = $&lna_m3_margin_v"
@@ -26,6 +30,9 @@ echo "lo_pair_margin_v = $&lo_pair_margin_v"
 echo "bias_m11_margin_v = $&bias_m11_margin_v"
 echo "bias_m14_margin_v = $&bias_m14_margin_v"
 echo "bias_unit_margin_v = $&bias_unit_margin_v"
+echo "bias_m12_margin_v = $&bias_m12_margin_v"
+echo "bias_m32_margin_v = $&bias_m32_margin_v"
+echo "lo_cmfeed_margin_v = $&lo_cmfeed_margin_v"
 
 * IF OFFSET
 * Recorded under mismatch for information. The LO is static, so each switch

@@ -1,8 +1,8 @@
 Ortal bias start-up from a slow supply ramp
 
 .param ramp_time=20u
-.param process_transconductance=300u unit_aspect=4 size_ratio=4
-.param resistor_width=1u resistor_length=17.8u
+.param process_transconductance=300u unit_aspect=1.25 size_ratio=4
+.param resistor_width=1u resistor_length=30.7u
 .param resistance={rsh_rppd*resistor_length/(resistor_width+6n) + 70e-6/resistor_width}
 
 * I = 2 (1 - 1/sqrt(K))^2 / (mu Cox (W/L) R^2), with mu Cox fixed at its typical 300 uA/V^2

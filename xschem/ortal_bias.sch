@@ -28,26 +28,26 @@ T {sleep pull-up
 minimum leakage} -310 -416 0 0 0.2 0.2 {}
 T {density of M27, so the replica
 mirror sees the same drop} 230 -510 0 0 0.2 0.2 {}
-T {Vsg 0.51 V at 20 uA
-room for M11 at 1.08 V} -170 -286 0 0 0.2 0.2 {}
+T {W/L 128, Vsg 0.39 V at ss_hot
+leaves M32 room at 1.08 V} -170 -286 0 0 0.2 0.2 {}
 T {matches M9} 150 -316 0 0 0.2 0.2 {}
 T {matches M9
 feeds the cascode bias} 470 -316 0 0 0.2 0.2 {}
 T {K = 4 unit devices} -170 -76 0 0 0.2 0.2 {}
-T {cascode as M12, K holds over supply} -90 -196 0 0 0.2 0.2 {}
-T {4.7 kohm
+T {cascode, 4 x M12, K holds over supply} -90 -196 0 0 0.2 0.2 {}
+T {8.0 kohm
 20 uA at tt} -165 50 0 0 0.2 0.2 {}
 T {discharges 2 pF
 in under 10 ns} -330 104 0 0 0.2 0.2 {}
-T {cascode, as the
-output cascodes} 170 -76 0 0 0.2 0.2 {}
-T {unit device, W/L 4
-Vdsat 0.19 V at tt} 170 104 0 0 0.2 0.2 {}
+T {cascode, as the output
+cascodes, wide for least Vdsat} 170 -76 0 0 0.2 0.2 {}
+T {unit device, W/L 1.25, so its Vgs
+covers both Vdsat at 85 C} 170 104 0 0 0.2 0.2 {}
 T {2 pF keeps the
 sinks quiet, the
 replica charges it} 330 -44 0 0 0.2 0.2 {}
-T {W/L 1/32 of the cascode
-unit drains near 0.28 V at tt} 470 104 0 0 0.2 0.2 {}
+T {W/L 1 tracks the unit
+Vgs from -40 to 85 C} 470 104 0 0 0.2 0.2 {}
 T {sleep pull-down} 650 104 0 0 0.2 0.2 {}
 T {40 uA at the density of M8} 930 -436 0 0 0.2 0.2 {}
 T {2 x M10} 930 -316 0 0 0.2 0.2 {}
@@ -274,31 +274,31 @@ C {sg13g2_pr/sg13_lv_nmos.sym} -1160 40 0 0 {name=M4 w=0.5u l=0.13u ng=1 m=1 mod
 C {sg13g2_pr/sg13_lv_pmos.sym} -340 -460 0 0 {name=M5 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -360 60 0 0 {name=M6 w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 620 60 0 0 {name=M7 w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 120 -480 0 0 {name=M8 w=7.5u l=0.13u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} -200 -360 0 0 {name=M9 w=32u l=2u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 120 -360 0 0 {name=M10 w=32u l=2u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 440 -360 0 0 {name=M11 w=32u l=2u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 120 -120 0 0 {name=M12 w=24u l=1u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 120 60 0 0 {name=M13 w=8u l=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} -200 -120 0 0 {name=M14 w=32u l=2u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/rppd.sym} -180 0 0 0 {name=R1 w=1u l=17.8u model=rppd body=VSS b=0 m=1 value=4.67k spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 440 60 0 0 {name=M15 w=3u l=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 120 -480 0 0 {name=M8 w=15u l=0.13u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -200 -360 0 0 {name=M9 w=128u l=1u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 120 -360 0 0 {name=M10 w=128u l=1u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 440 -360 0 0 {name=M11 w=128u l=1u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 120 -120 0 0 {name=M12 w=48u l=1u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 120 60 0 0 {name=M13 w=2.5u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -200 -120 0 0 {name=M14 w=10u l=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} -180 0 0 0 {name=R1 w=1u l=30.7u model=rppd body=VSS b=0 m=1 value=8.0k spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 440 60 0 0 {name=M15 w=1u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 320 150 0 0 {name=C1 w=36.5u l=36.5u model=cap_cmim m=1 spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 -120 0 0 {name=M16 w=24u l=1u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 60 0 0 {name=M17 w=8u l=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 -120 0 0 {name=M18 w=24u l=1u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 60 0 0 {name=M19 w=8u l=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -120 0 0 {name=M20 w=24u l=1u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 60 0 0 {name=M21 w=8u l=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 -120 0 0 {name=M16 w=48u l=1u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 60 0 0 {name=M17 w=2.5u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 -120 0 0 {name=M18 w=48u l=1u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 60 0 0 {name=M19 w=2.5u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -120 0 0 {name=M20 w=48u l=1u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 60 0 0 {name=M21 w=2.5u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} -900 -460 0 0 {name=M22 w=0.15u l=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} -900 40 0 0 {name=M23 w=8u l=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -900 40 0 0 {name=M23 w=2.5u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -720 40 0 0 {name=M24 w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -480 -200 0 0 {name=M25 w=1u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -600 40 0 0 {name=M26 w=0.15u l=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 880 -480 0 0 {name=M27 w=5u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 880 -360 0 0 {name=M28 w=64u l=2u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 880 -120 0 0 {name=M29 w=48u l=1u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 880 60 0 0 {name=M30 w=16u l=2u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 880 -480 0 0 {name=M27 w=10u l=0.13u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 880 -360 0 0 {name=M28 w=256u l=1u ng=64 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 880 -120 0 0 {name=M29 w=96u l=1u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 880 60 0 0 {name=M30 w=5u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1140 -200 0 0 {name=M31 w=10u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/cap_cpara.sym} 1320 130 0 0 {name=CWIREGATE C=20f model=cparasitic spiceprefix=X}
 C {lab_pin.sym} -1080 -380 0 1 {name=l1 sig_type=std_logic lab=sleep}
@@ -346,7 +346,7 @@ C {lab_wire.sym} 900 -10 0 0 {name=l42 sig_type=std_logic lab=replica_middle}
 C {lab_wire.sym} 1420 -10 0 0 {name=l43 sig_type=std_logic lab=lna_middle}
 C {lab_wire.sym} 1720 -10 0 0 {name=l44 sig_type=std_logic lab=mixer_middle}
 C {lab_wire.sym} 2020 -10 0 0 {name=l45 sig_type=std_logic lab=lo_middle}
-C {sg13g2_pr/sg13_lv_nmos.sym} -200 -210 0 0 {name=M32 w=96u l=1u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -200 -210 0 0 {name=M32 w=192u l=1u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -240 -210 0 0 {name=l46 sig_type=std_logic lab=cascode_gate}
 C {lab_pin.sym} -100 -210 0 1 {name=l47 sig_type=std_logic lab=VSS}
 C {lab_wire.sym} -180 -165 0 0 {name=l48 sig_type=std_logic lab=m14_drain}
