@@ -25,9 +25,13 @@ let switch_devices = switch_devices + onoise_n.xdut.xswitch.xmshuntrx.nsg13_lv_n
 let switch_devices = switch_devices + onoise_n.xdut.xswitch.xrgaterx.nr1^2 + onoise_n.xdut.xswitch.xrgatetx.nr1^2
 let switch_devices = switch_devices + onoise_n.xdut.xswitch.xrreturnrx.nr1^2
 let share_switch = switch_devices/total
-foreach part source m1 m2 r_ret rl r1 m3 switch
-  let share = share_{$part}
-  echo "share_$part = $&share"
-end
+echo "share_source = $&share_source"
+echo "share_m1 = $&share_m1"
+echo "share_m2 = $&share_m2"
+echo "share_r_ret = $&share_r_ret"
+echo "share_rl = $&share_rl"
+echo "share_r1 = $&share_r1"
+echo "share_m3 = $&share_m3"
+echo "share_switch = $&share_switch"
 .endc
 .end

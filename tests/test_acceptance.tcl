@@ -60,6 +60,17 @@ set output [run_kit_ngspice acceptance_stub_switch_closed [acceptance_stub 8.33m
 set abort [figure $output abort_sleep_ua]
 check acceptance_stub_switch_closed [expr {$abort eq ""}] "abort_sleep_ua='$abort', expected none"
 
+# the phases swapped: the second rise 1.15 ns after the edge at 2978.85 ns,
+# the third 10.1 ns before the edge at 5791.35 ns, so the first is the later
+set deck [with_params [acceptance_stub 8.33m RX_EN] {t_second_rise 2980n t_third_rise 5781.25n}]
+set output [run_kit_ngspice acceptance_stub_swapped $deck]
+set early [figure $output rewake_before_edge_us]
+set late [figure $output rewake_after_edge_us]
+set rewake [figure $output rewake_us]
+check acceptance_stub_swapped [expr {[near $early 0.844 0.002] && [near $late 0.824 0.002]
+  && [near $rewake 0.844 0.002]}] \
+  "rewake_us=$rewake from $early and $late (expected 0.844 from 0.844 and 0.824)"
+
 # ENABLE dropped after ready rose at 1135 ns
 set deck [with_params [acceptance_stub 8.33m RX_EN] {t_drop 1200n}]
 set output [run_kit_ngspice acceptance_stub_ready_high $deck]
