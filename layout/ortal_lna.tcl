@@ -100,6 +100,22 @@ proc stack {low high x0 y0 x1 y1 {grow_x 0} {grow_y 0}} {
   }
 }
 
+# Metal from level low to high over one box, every via kept 0.06 um inside it
+proc plate {low high x0 y0 x1 y1} {
+  stack $low $high [expr {$x0 + 0.06}] [expr {$y0 + 0.06}] [expr {$x1 - 0.06}] [expr {$y1 - 0.06}] 0.06 0.06
+}
+
+# A row of via2 along a resistor's top or bottom contact head. The head's
+# Metal2 bar is only 0.33 um tall, so a milliamp resistor's current has to
+# leave it over its whole width instead of through one lead.
+proc head {name side} {
+  set cx [get $name cx]
+  set half [expr {[get $name w] / 2.0 - 0.12}]
+  set offset [expr {[get $name l] / 2.0 + 0.24}]
+  set y [expr {$side eq "top" ? [get $name cy] + $offset : [get $name cy] - $offset}]
+  rect via2 [expr {$cx - $half}] [expr {$y - 0.1}] [expr {$cx + $half}] [expr {$y + 0.1}]
+}
+
 # MIM ARRAYS
 # Each unit is 25 or 26 um, as drawn in the schematic. Both plates leave each
 # column by tabs at its top and bottom edges.
@@ -174,19 +190,22 @@ rect metal1 113.3 25.0 113.9 41.66
 rect metal1 170.0 22.6 171.6 27.66
 
 # VDD
+# A TopMetal1 strap along the foot of the cell, over the Metal4 rail to the
+# mirror sources, with a tab under RLOAD and a riser at the right edge to R1.
 rect metal4 0 1.0 171 2.5
 rect metal3 7.2 3.2 8.8 7.59
 stack 1 3 7.2 3.26 8.8 3.6
 stack 3 4 7.2 4.6 8.8 7.59
 rect metal4 7.2 1.0 8.8 7.59
-lead RLOAD bottom 11.3
-stack 2 4 149.5 11.3 150.5 11.9 0.1 0.1
-rect metal4 149.5 1.0 150.5 11.9
-lead R1 top 50.5
-rect metal2 165.5 49.9 171 50.5
-stack 2 6 169 49.9 171 51.7 0.1 0.1
+plate 4 6 0 1.0 171 2.5
+rect metal6 0 0.9 171.1 4.1
+head RLOAD bottom
+plate 3 6 140.0 9.0 160.0 12.98
+rect metal6 139.5 0.9 160.5 12.98
+head R1 top
+rect metal3 164.0 48.6 171.1 52.2
+plate 3 6 165.0 49.2 171.1 52.2
 rect metal6 168.9 0.9 171.1 51.7
-stack 4 6 169 0.9 171 2.6 0.1 0.1
 
 # GATE CONTACT PADS
 # Unused gate contacts of single-finger devices, and each contact of the
@@ -328,18 +347,19 @@ foreach x {131.1 158.9} {
 }
 rect via5 122.5 54.64 126.5 55.44
 strap M1 S -0.72 -0.12 110.5 156.1
+plate 3 4 110.5 42.87 156.1 43.47
 stack 3 5 110.6 42.87 112.9 43.47 0.1 0.1
 rect metal5 110.5 42.8 113 55.8
-lead RRETURN top 47.6
-rect metal2 107 47.0 113 47.6
-stack 2 5 110.6 47.0 112.9 47.6 0.1 0.1
+head RRETURN top
+rect metal3 105.5 46.1 113.0 48.2
+stack 3 5 110.6 46.2 112.9 48.1 0.1 0.1
 lead RRETURN bottom 41.2
 rect via1 107.0 41.26 108.0 41.6
 
 # Y
 strap M1 D 0.12 0.72 114.5 192.82
-lead R1 bottom 43.5
-rect via2 165.5 43.71 166.5 44.06
+plate 3 4 114.5 43.71 168.5 44.31
+head R1 bottom
 stack 3 6 191.18 43.2 192.82 44.85 0.1 0.1
 rect metal6 191.08 43.1 192.92 55.86
 rect metal6 191.18 55.8 192.82 56.45
@@ -368,8 +388,9 @@ stack 3 4 137.2 52.5 138.2 53.3 0.1 0
 lead RREPLICA top 46.4
 rect via2 101.5 45.8 102.5 46.4
 rect metal3 101.5 45.8 102.5 49.47
-lead RREPLICA bottom 24.9
-rect via1 101.7 25.06 102.3 25.54
+head RREPLICA bottom
+rect metal3 101.5 30.6 106.0 31.2
+rect metal3 105.0 30.6 106.0 37.1
 lead RGATE1 bottom 25.3
 stack 2 4 214.82 25.3 215.18 25.9 0.1 0.1
 rect metal4 214.5 25.2 215.5 53.3
@@ -394,8 +415,7 @@ set drain [column MREFERENCE2 0]
 set source [column MREFERENCE2 1]
 rect via2 [expr {$drain - 0.1}] 29.8 [expr {$drain + 0.1}] 32.2
 rect via2 [expr {$source - 0.1}] 28.8 [expr {$source + 0.1}] 29.3
-rect metal3 [expr {$source - 0.1}] 26.9 [expr {$source + 0.1}] 29.3
-stack 1 3 [expr {$source - 0.1}] 26.96 [expr {$source + 0.1}] 27.6 0.06 0.06
+rect metal3 140.2 28.87 [expr {$source + 0.1}] 29.3
 gate MREFERENCE2 top 142.45
 rect metal2 142.0 32.71 142.45 33.6
 rect via2 142.0 33.1 142.45 33.6
@@ -404,20 +424,24 @@ stack 3 4 142.0 32.5 142.45 33.3 0 0.1
 rect metal4 142.0 21.2 142.45 33.4
 
 # OUT
+# The drain straps rise to Metal5 along their whole length, and M2's drain
+# current comes down a 7 um riser between its source plates to a wide bus
+# over RLOAD.
 rect metal5 124 17.4 240 19.2
-stack 3 5 124.5 31.0 126.5 32.1 0.1 0
-rect metal5 124.5 17.4 126.5 32.1
+rect metal5 121.5 13.4 161.6 19.2
+rect metal5 121.5 19.2 147.5 21.0
+plate 3 5 115.8 30.71 140.2 32.31
+rect metal5 121.5 19.2 128.5 32.31
 strap M3 D 0.12 0.72 149.3 166.7
-stack 3 5 160.0 29.71 161.6 30.31 0.1 0
+plate 3 5 149.3 29.71 166.7 30.31
 rect metal5 160.0 17.4 161.6 30.31
-lead RLOAD top 18.6
-stack 2 5 149.5 17.9 150.5 18.6 0.1 0
+head RLOAD top
+plate 3 5 140.0 17.0 160.0 19.2
 
 # M3, DEGEN AND GATE_M3
 strap M3 S -0.72 -0.12 149.3 167.6
-rect metal3 166.9 25.4 167.6 29.47
-rect metal2 166.8 25.6 167.7 26.0
-rect via2 166.8 25.6 167.7 26.0
+head RDEGEN top
+rect metal3 148.5 25.45 168.5 29.47
 lead RDEGEN bottom 22.6
 rect via1 158.0 22.66 159.0 23.14
 gate M3 top 197
@@ -449,6 +473,25 @@ rect metal3 144.57 26.4 145.43 29.47
 lead RREFERENCE3 bottom 22.6
 rect via1 144.57 22.66 145.43 23.14
 
+# VSS
+# Each ground point rises to one TopMetal1 plate: M2's source strap with
+# MREFERENCE2 beside it, RDEGEN's foot with RREFERENCE3, and RRETURN's foot
+# with RREPLICA. A reference shares its device's ground point, so the drop
+# that is left along the plate is common to each mirror pair.
+plate 3 4 114.0 28.87 140.2 30.47
+plate 4 6 114.0 28.87 120.9 30.47
+plate 4 6 129.1 28.87 140.2 30.47
+head RDEGEN bottom
+plate 3 4 148.4 21.7 168.6 24.47
+rect metal3 144.4 21.7 148.4 23.3
+rect via2 144.62 22.7 145.38 23.1
+plate 4 6 148.4 21.7 159.4 24.47
+plate 4 6 162.2 21.7 166.9 24.47
+head RRETURN bottom
+rect metal3 105.0 37.0 110.0 42.95
+plate 3 6 105.0 37.0 110.0 41.6
+rect metal6 104.5 21.6 166.9 41.6
+
 # CGATE1 BOTTOM PLATES TO VSS
 rect metal5 225.6 53.5 254.4 55.8
 foreach x {226.1 253.9} {
@@ -466,21 +509,27 @@ foreach x {15.8 42.6 69.4 96.2} {
 }
 
 # PORTS AND INNER NETS
-# One port at a time, each label box wholly on its metal.
+# One port at a time, each label box wholly on its metal. VSS has a pin at
+# each ground point, all under one port number.
 set pins {
   IN    metal6 0.2 164.4 1.8 166.0
   OUT   metal5 238 17.6 239.8 19.0
   EN    metal4 0.2 -0.9 1.0 -0.3
   IBIAS metal3 68.6 16.0 69.4 17.0
-  VDD   metal4 0.2 1.2 1.0 2.3
-  VSS   metal1 79.6 25.05 80.4 25.55
+  VDD   metal6 148.0 5.0 152.0 9.0
+  VSS   metal6 117.0 29.0 119.0 30.3
+  VSS   metal6 152.0 22.0 154.0 24.0
+  VSS   metal6 106.0 38.0 108.0 40.0
 }
-set index 0
+set ports [dict create]
 foreach {net layer x0 y0 x1 y1} $pins {
+  if {![dict exists $ports $net]} {
+    dict set ports $net [expr {[dict size $ports] + 1}]
+  }
   box $x0 $y0 $x1 $y1
   label $net FreeSans 0.1 0 0 0 c $layer
   select area label
-  port make [incr index]
+  port make [dict get $ports $net]
 }
 box 111 50 112.5 51.5
 label X FreeSans 0.1 0 0 0 c metal5
