@@ -353,8 +353,6 @@ rect metal5 110.5 42.8 113 55.8
 head RRETURN top
 rect metal3 105.5 46.1 113.0 48.2
 stack 3 5 110.6 46.2 112.9 48.1 0.1 0.1
-lead RRETURN bottom 41.2
-rect via1 107.0 41.26 108.0 41.6
 
 # Y
 strap M1 D 0.12 0.72 114.5 192.82
@@ -442,8 +440,6 @@ plate 3 5 140.0 17.0 160.0 19.2
 strap M3 S -0.72 -0.12 149.3 167.6
 head RDEGEN top
 rect metal3 148.5 25.45 168.5 29.47
-lead RDEGEN bottom 22.6
-rect via1 158.0 22.66 159.0 23.14
 gate M3 top 197
 rect metal2 196 30.5 197 31.1
 rect via2 196 30.5 197 31.1
@@ -471,13 +467,14 @@ lead RREFERENCE3 top 27.0
 rect via2 144.57 26.4 145.43 27.0
 rect metal3 144.57 26.4 145.43 29.47
 lead RREFERENCE3 bottom 22.6
-rect via1 144.57 22.66 145.43 23.14
 
 # VSS
 # Each ground point rises to one TopMetal1 plate: M2's source strap with
 # MREFERENCE2 beside it, RDEGEN's foot with RREFERENCE3, and RRETURN's foot
 # with RREPLICA. A reference shares its device's ground point, so the drop
-# that is left along the plate is common to each mirror pair.
+# that is left along the plate is common to each mirror pair. The Metal1 tie
+# rails reach ground only at M2's source strap, so that no supply current
+# runs along them.
 plate 3 4 114.0 28.87 140.2 30.47
 plate 4 6 114.0 28.87 120.9 30.47
 plate 4 6 129.1 28.87 140.2 30.47
@@ -493,13 +490,14 @@ plate 3 6 105.0 37.0 110.0 41.6
 rect metal6 104.5 21.6 166.9 41.6
 
 # CGATE1 BOTTOM PLATES TO VSS
+# The bus joins the Metal5 under RDEGEN's ground stack.
 rect metal5 225.6 53.5 254.4 55.8
 foreach x {226.1 253.9} {
   rect metal5 [expr {$x - 0.5}] 55.8 [expr {$x + 0.5}] 56.45
 }
 rect metal5 253.4 26.0 254.4 55.8
 rect metal5 170.6 26.0 254.4 27.5
-stack 1 5 170.66 26.06 171.54 27.44
+rect metal5 166.0 21.7 171.54 27.5
 rect metal1 170.0 25.9 171.7 27.66
 
 # IN
