@@ -20,7 +20,8 @@ let bias_m14_margin_v = abs(@n.xdut.xbias.xm14.nsg13_lv_nmos[vds]) - abs(@n.xdut
 let bias_unit_margin_v = abs(@n.xdut.xbias.xm13.nsg13_lv_nmos[vds]) - abs(@n.xdut.xbias.xm13.nsg13_lv_nmos[vdss])
 let bias_m12_margin_v = abs(@n.xdut.xbias.xm12.nsg13_lv_nmos[vds]) - abs(@n.xdut.xbias.xm12.nsg13_lv_nmos[vdss])
 let bias_m32_margin_v = abs(@n.xdut.xbias.xm32.nsg13_lv_nmos[vds]) - abs(@n.xdut.xbias.xm32.nsg13_lv_nmos[vdss])
-let lo_cmfeed_margin_v = abs(@n.xdut.xlobuf.xmcmfeed.nsg13_lv_pmos[vds]) - abs(@n.xdut.xlobuf.xmcmfeed.nsg13_lv_pmos[vdss])
+* The LO buffer's input bias is fed by a resistor and a sleep switch, so no
+* current source sets it and it has no margin line.
 echo "cg_margin_v = $&cg_margin_v"
 echo "lna_m2_margin_v = $&lna_m2_margin_v"
 echo "lna_m3_margin_v = $&lna_m3_margin_v"
@@ -32,7 +33,6 @@ echo "bias_m14_margin_v = $&bias_m14_margin_v"
 echo "bias_unit_margin_v = $&bias_unit_margin_v"
 echo "bias_m12_margin_v = $&bias_m12_margin_v"
 echo "bias_m32_margin_v = $&bias_m32_margin_v"
-echo "lo_cmfeed_margin_v = $&lo_cmfeed_margin_v"
 
 * IF OFFSET
 * Recorded under mismatch for information. The LO is static, so each switch

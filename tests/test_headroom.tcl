@@ -12,8 +12,8 @@ foreach line [split $headroom_deck \n] {
     lappend margin_lines $name $expression
   }
 }
-check headroom_lines_found [expr {[llength $margin_lines] == 24}] \
-  "[expr {[llength $margin_lines] / 2}] margin lines in the bench (expected 12)"
+check headroom_lines_found [expr {[llength $margin_lines] == 22}] \
+  "[expr {[llength $margin_lines] / 2}] margin lines in the bench (expected 11)"
 
 # NMOS with its source at 0 V, PMOS with its source at 1.2 V
 set stand_ins {

@@ -7,20 +7,26 @@ E {}
 T {BIAS AND SLEEP} -1100 -600 0 0 0.3 0.3 {}
 T {INPUT COUPLING} 200 -600 0 0 0.3 0.3 {}
 T {PAIR AND LOADS} 560 -600 0 0 0.3 0.3 {}
-T {L 1 um, as the feeds} -870 -356 0 0 0.2 0.2 {}
+T {L 1 um, as MFEED} -870 -356 0 0 0.2 0.2 {}
 T {sleep pull-up
 minimum} -710 -356 0 0 0.2 0.2 {}
 T {inverter, minimum} -870 -56 0 0 0.2 0.2 {}
 T {inverter, minimum} -870 104 0 0 0.2 0.2 {}
 T {2x, 40 uA into
 the tail diode} -510 -356 0 0 0.2 0.2 {}
-T {one tail finger} -490 -56 0 0 0.2 0.2 {}
+T {two tail fingers, 72:1
+as MTAIL} -490 -56 0 0 0.2 0.2 {}
 T {sleep pull-down
 minimum} -350 224 0 0 0.2 0.2 {}
-T {1x, 20 uA} -210 -356 0 0 0.2 0.2 {}
+T {opens the feed in sleep
+10 mV drop, triode} -190 -416 0 0 0.2 0.2 {}
+T {5.7 k, 1:3.6 with RCM, so
+input_bias clears the tail
+at ss 85 C and the pair
+at ff 85 C on 1.08 V} -200 -320 0 0 0.2 0.2 {}
 T {input pair density
 at the crossing} -190 -56 0 0 0.2 0.2 {}
-T {0.38 V lift at tt
+T {0.4 V lift at tt
 room for the tail} -310 50 0 0 0.2 0.2 {}
 T {sleep pull-down
 minimum} -50 224 0 0 0.2 0.2 {}
@@ -36,8 +42,8 @@ T {switches 2.8 mA
 within 0.4 V} 610 44 0 0 0.2 0.2 {}
 T {switches 2.8 mA
 within 0.4 V} 1250 44 0 0 0.2 0.2 {}
-T {72 fingers
-2.8 mA at tt} 1010 184 0 0 0.2 0.2 {}
+T {144 fingers, Vdsat
+0.2 V at ss 85 C} 1010 184 0 0 0.2 0.2 {}
 T {0.3 V swing, 20 ps
 with the switches} 615 -460 0 0 0.2 0.2 {}
 T {0.3 V swing, 20 ps
@@ -105,8 +111,9 @@ N -220 -500 -220 -430 {lab=VDD}
 N -220 -400 -200 -400 {lab=VDD}
 N -200 -400 -200 -430 {lab=VDD}
 N -200 -430 -220 -430 {lab=VDD}
-N -260 -400 -280 -400 {lab=IBIAS}
-N -220 -370 -220 -200 {lab=input_bias}
+N -260 -400 -280 -400 {lab=sleep}
+N -220 -370 -220 -330 {lab=feed_top}
+N -220 -270 -220 -200 {lab=input_bias}
 N -220 -200 -220 -130 {lab=input_bias}
 N -260 -100 -280 -100 {lab=input_bias}
 N -280 -100 -280 -200 {lab=input_bias}
@@ -172,9 +179,10 @@ C {sg13g2_pr/sg13_lv_pmos.sym} -740 -400 0 0 {name=MOFF l=0.13u w=1u ng=1 m=1 mo
 C {sg13g2_pr/sg13_lv_pmos.sym} -900 -100 0 0 {name=MINVP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -900 60 0 0 {name=MINVN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} -540 -400 0 0 {name=MFEED l=1u w=64u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} -540 -100 0 0 {name=MTAILREF l=0.26u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -540 -100 0 0 {name=MTAILREF l=0.26u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -380 180 0 0 {name=MTAILOFF l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} -240 -400 0 0 {name=MCMFEED l=1u w=32u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -240 -400 0 0 {name=MCMSW l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} -220 -300 0 0 {name=RFEED w=0.50u l=11u model=rppd body=VSS b=0 m=1 value=5.7k spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -240 -100 0 0 {name=MCM l=0.13u w=0.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/rppd.sym} -220 0 0 1 {name=RCM w=0.50u l=40u model=rppd body=VSS b=0 m=1 value=20.7k spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -80 180 0 0 {name=MCMOFF l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -184,7 +192,7 @@ C {sg13g2_pr/rppd.sym} 440 -80 0 0 {name=RINP w=0.50u l=48.38u model=rppd body=V
 C {sg13g2_pr/rppd.sym} 1020 -100 0 0 {name=RINN w=0.50u l=48.38u model=rppd body=VSS b=0 m=1 value=25.0k spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 580 0 0 0 {name=MINP l=0.13u w=48u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1220 0 0 0 {name=MINN l=0.13u w=48u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 140 0 0 {name=MTAIL l=0.26u w=144u ng=72 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 140 0 0 {name=MTAIL l=0.26u w=288u ng=144 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 1240 -380 0 0 {name=RLOADP w=4.00u l=1.32u model=rppd body=VSS b=0 m=1 value=103 spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 600 -380 0 0 {name=RLOADN w=4.00u l=1.32u model=rppd body=VSS b=0 m=1 value=103 spiceprefix=X}
 C {sg13g2_pr/cap_cpara.sym} 1300 -270 0 0 {name=CWIREP C=20f model=cparasitic spiceprefix=X}
@@ -193,7 +201,7 @@ C {lab_pin.sym} -780 -400 0 0 {name=l1 sig_type=std_logic lab=EN}
 C {lab_pin.sym} -880 -150 0 0 {name=l2 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -820 -20 0 1 {name=l3 sig_type=std_logic lab=sleep}
 C {lab_pin.sym} -420 180 0 0 {name=l4 sig_type=std_logic lab=sleep}
-C {lab_pin.sym} -280 -400 0 0 {name=l5 sig_type=std_logic lab=IBIAS}
+C {lab_pin.sym} -280 -400 0 0 {name=l5 sig_type=std_logic lab=sleep}
 C {lab_pin.sym} -120 180 0 0 {name=l6 sig_type=std_logic lab=sleep}
 C {lab_pin.sym} 440 -150 0 0 {name=l7 sig_type=std_logic lab=input_bias}
 C {lab_pin.sym} 1020 -160 0 1 {name=l8 sig_type=std_logic lab=input_bias}
@@ -205,6 +213,7 @@ C {lab_pin.sym} 920 140 0 0 {name=l13 sig_type=std_logic lab=tail_gate}
 C {lab_wire.sym} -420 -200 0 0 {name=l14 sig_type=std_logic lab=tail_gate}
 C {lab_wire.sym} -120 -200 0 0 {name=l15 sig_type=std_logic lab=input_bias}
 C {lab_wire.sym} -220 -50 0 0 {name=l16 sig_type=std_logic lab=input_source}
+C {lab_wire.sym} -220 -350 0 0 {name=l20 sig_type=std_logic lab=feed_top}
 C {lab_wire.sym} 400 0 0 0 {name=l17 sig_type=std_logic lab=gate_p}
 C {lab_wire.sym} 940 -100 0 0 {name=l18 sig_type=std_logic lab=gate_n}
 C {lab_wire.sym} 860 80 0 0 {name=l19 sig_type=std_logic lab=tail}
