@@ -59,6 +59,81 @@ proc fit_cubic {inputs outputs} {
   return [list $a1 $a3]
 }
 
+# COMPRESSION
+# Gain of the highest step against the lowest, in dB, positive when the block
+# compresses and negative when it expands.
+proc compression_db {inputs outputs} {
+  if {[llength $inputs] != [llength $outputs] || [llength $inputs] < 2} {
+    error "compression_db: expected two or more steps, got '$inputs' against '$outputs'"
+  }
+  foreach input $inputs output $outputs {
+    fit_positive_number "compression_db input" $input
+    fit_positive_number "compression_db output" $output
+  }
+  set lowest 0
+  set highest 0
+  for {set index 1} {$index < [llength $inputs]} {incr index} {
+    if {[lindex $inputs $index] < [lindex $inputs $lowest]} {
+      set lowest $index
+    }
+    if {[lindex $inputs $index] > [lindex $inputs $highest]} {
+      set highest $index
+    }
+  }
+  set low_gain [expr {double([lindex $outputs $lowest]) / [lindex $inputs $lowest]}]
+  set high_gain [expr {double([lindex $outputs $highest]) / [lindex $inputs $highest]}]
+  return [expr {20.0 * log10($low_gain / $high_gain)}]
+}
+
+# The cubic's gain a1 + (3/4)*a3*A^2 falls by the given number of dB at
+# A^2 = 4/3 * a1/(-a3) * (1 - 10^(-dB/20)).
+proc compression_amplitude {a1 a3 compression_db} {
+  fit_positive_number "compression_amplitude a1" $a1
+  fit_finite_number "compression_amplitude a3" $a3
+  fit_positive_number "compression_amplitude dB" $compression_db
+  if {$a3 >= 0} {
+    error "compression_amplitude: a3 is $a3, so the cubic never compresses"
+  }
+  return [expr {sqrt(4.0 / 3.0 * $a1 / -$a3 * (1.0 - 10.0 ** (-$compression_db / 20.0)))}]
+}
+
+# TOP STEP
+# A block's top step goes where the cubic through its lower steps has lost
+# 0.5 dB, so that its fit stops short of the higher-order terms, and never
+# above the ceiling. The sources are the bench's step amplitudes (EMF or half
+# EMF), taken in proportion to the block's input as at the highest lower step.
+# A block that does not compress over the lower steps is stepped to the ceiling.
+proc top_step {sources inputs outputs ceiling {compression_db 0.5}} {
+  if {[llength $sources] != [llength $inputs]} {
+    error "top_step: [llength $sources] source amplitudes against [llength $inputs] inputs"
+  }
+  foreach source $sources {
+    fit_positive_number "top_step source" $source
+  }
+  fit_positive_number "top_step ceiling" $ceiling
+  lassign [fit_cubic $inputs $outputs] a1 a3
+
+  set highest 0
+  for {set index 1} {$index < [llength $inputs]} {incr index} {
+    if {[lindex $inputs $index] > [lindex $inputs $highest]} {
+      set highest $index
+    }
+  }
+  set source_per_input [expr {double([lindex $sources $highest]) / [lindex $inputs $highest]}]
+  if {$ceiling <= [lindex $sources $highest]} {
+    error "top_step: the ceiling $ceiling is not above the highest lower step"
+  }
+
+  if {$a3 >= 0} {
+    return $ceiling
+  }
+  set top [expr {$source_per_input * [compression_amplitude $a1 $a3 $compression_db]}]
+  if {$top <= [lindex $sources $highest]} {
+    error "top_step: the lower steps already pass $compression_db dB of compression"
+  }
+  return [expr {min($top, double($ceiling))}]
+}
+
 # INTERCEPT POINTS
 proc iip3_amplitude {a1 a3} {
   fit_finite_number "iip3_amplitude a1" $a1

@@ -7,7 +7,9 @@ module ortal_rx_model(ant, lop, lon, ifp, ifn);
   electrical if_state;
 
   parameter real rin = 50 from (0:inf);
-  parameter real switch_a1 = 0.9;         // V(rx) over V(ant)
+  parameter real input_a1 = 1;            // chip's ANT node over half the source EMF
+  parameter real input_a3 = 0;
+  parameter real switch_a1 = 0.9;         // V(rx) over the ANT node
   parameter real switch_a3 = -0.1;
   parameter real lna_a1 = 4;
   parameter real lna_a3 = -60;
@@ -17,14 +19,20 @@ module ortal_rx_model(ant, lop, lon, ifp, ifn);
   parameter real lo_knee = 0.05 from (0:inf);
   parameter real if_cm = 0.6;
 
-  real v_ant, v_rx, v_lna, v_rf, lo_limited, pole_gain, v_mix;
+  real v_source, v_ant, v_rx, v_lna, v_rf, lo_limited, pole_gain, v_mix;
 
   analog begin
     // INPUT
     I(ant) <+ V(ant) / rin;
 
+    // ANT NODE
+    // The port is a matched rin, so it sits at half the source EMF. The input
+    // stage gives the chip's ANT node, whose level follows the switch and the
+    // LNA's input impedance as they load the source.
+    v_source = V(ant);
+    v_ant = input_a1 * v_source + input_a3 * v_source * v_source * v_source;
+
     // SWITCH AND LNA
-    v_ant = V(ant);
     v_rx = switch_a1 * v_ant + switch_a3 * v_ant * v_ant * v_ant;
     v_lna = lna_a1 * v_rx + lna_a3 * v_rx * v_rx * v_rx;
 

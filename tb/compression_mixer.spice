@@ -1,4 +1,4 @@
-* Ortal mixer and LO buffer compression, one tone in three steps
+* Ortal mixer and LO buffer compression, one tone in steps
 .param lo_period={1/2.44e9} lo_edge=40p
 
 * SUPPLIES
@@ -43,12 +43,12 @@ set num_threads=1
 save v(rf) v(ifp) v(ifn)
 
 * TONE STEPS
-* One IF period each, after 50 ns in which the IF loads settle from the
-* operating point. The window holds whole periods of the tone, the LO and
-* the IF.
+* The model bench sets tone_steps, as source EMF in volts. Each is one IF
+* period, after 50 ns in which the IF loads settle from the operating point.
+* The window holds whole periods of the tone, the LO and the IF.
 let tone_from = 50n
 let tone_to = 550n
-foreach tone_emf 0.03 0.1 0.2
+foreach tone_emf $tone_steps
   alter @vrf[sin] = [ 0 $tone_emf 2.442e9 ]
   tran 4p 550n 0 4p
   let tone_frequency = 2.442e9

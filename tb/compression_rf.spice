@@ -20,29 +20,33 @@ cifn ifn 0 1p
 
 .control
 set num_threads=1
-save v(ant_source) v(xdut.rx) v(xdut.lna_out)
+save v(ant_source) v(ant) v(xdut.rx) v(xdut.lna_out)
 
 * TONE STEPS
-* Each step starts from the operating point. The 20 ns before the window let
-* the coupling capacitors take up the charge that the tone rectifies, and the
-* window holds 48 whole periods.
+* The model bench sets tone_steps, in dBm available. Each step starts from the
+* operating point. The 20 ns before the window let the coupling capacitors
+* take up the charge that the tone rectifies, and the window holds 48 whole
+* periods.
 let tone_frequency = 2.442e9
 let tone_from = 20n
 let tone_to = 20n + 48 / 2.442e9
-foreach tone_dbm -40 -20 -14 -10
+foreach tone_dbm $tone_steps
   let emf = sqrt(8 * 50 * 10^(($tone_dbm - 30) / 10))
   alter @vant[sin] = [ 0 $&emf 2.442e9 ]
   tran 5p 40n 0 10p
   let tone_signal = v(ant_source) / 2
   .include $ROOT/tb/measure/tone.spice
   let half_emf = tone_amplitude
+  let tone_signal = v(ant)
+  .include $ROOT/tb/measure/tone.spice
+  let ant_amplitude = tone_amplitude
   let tone_signal = v(xdut.rx)
   .include $ROOT/tb/measure/tone.spice
   let rx_amplitude = tone_amplitude
   let tone_signal = v(xdut.lna_out)
   .include $ROOT/tb/measure/tone.spice
   let lna_amplitude = tone_amplitude
-  echo "rf_step $tone_dbm $&half_emf $&rx_amplitude $&lna_amplitude"
+  echo "rf_step $tone_dbm $&half_emf $&ant_amplitude $&rx_amplitude $&lna_amplitude"
   destroy all
 end
 .endc

@@ -5,6 +5,15 @@ source [file join [file dirname [file normalize [info script]]] .. model fit.tcl
 # IF period follows it, by about 0.03 dB over the corners.
 set if_pole 33e6
 
+# COMPRESSION STEPS
+# The lower steps are fixed, in dBm available at ANT and in volts of the
+# mixer's source EMF. top_step adds one step for each run at the 0.5 dB
+# compression of its block (the LNA, the mixer), no higher than the ceiling.
+set rf_steps {-40 -20 -17 -15}
+set rf_ceiling_dbm -10
+set mixer_steps {0.03 0.1}
+set mixer_ceiling 0.2
+
 # OUTPUT READING
 proc check_number {context value} {
   if {![string is double -strict $value] || [catch {expr {abs($value) < Inf}} finite] || !$finite} {
@@ -63,8 +72,9 @@ proc column {rows index} {
 
 # SIMULATION
 # Each deck is the project's own, with the corner's header and the cells
-# included ahead of its body.
-proc write_deck {folder name source root {cells {}}} {
+# included ahead of its body. Control lines go at the top of its .control
+# block.
+proc write_deck {folder name source root {cells {}} {controls {}}} {
   set handle [open $source]
   set lines [split [read $handle] \n]
   close $handle
@@ -72,7 +82,15 @@ proc write_deck {folder name source root {cells {}}} {
   foreach include $cells {
     append text ".include $include\n"
   }
-  append text [string map [list {$ROOT} $root] [join [lrange $lines 1 end] \n]]
+  set body [lrange $lines 1 end]
+  if {[llength $controls] > 0} {
+    set start [lsearch -exact [lmap line $body {string trim $line}] .control]
+    if {$start < 0} {
+      error "write_deck: $source has no .control block for '[join $controls {; }]'"
+    }
+    set body [linsert $body [expr {$start + 1}] {*}$controls]
+  }
+  append text [string map [list {$ROOT} $root] [join $body \n]]
   set handle [open [file join $folder $name.spice] w]
   puts $handle $text
   close $handle
@@ -104,33 +122,52 @@ proc write_spiceinit {folder} {
 }
 
 # BENCH
+# A compression run over the given steps, read as rows of the given length.
+proc compression_run {folder name source root cells tag count steps} {
+  write_deck $folder $name $source $root $cells [list "set tone_steps = ( $steps )"]
+  return [step_rows [simulate $folder $name] $tag $count]
+}
+
 proc model_bench {} {
-  global if_pole
+  global if_pole rf_steps rf_ceiling_dbm mixer_steps mixer_ceiling
   set root [pwd]
   set folder $::env(SIGNOFF_DIR)
   set cells [list $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST)]
   write_spiceinit $folder
 
   # switch and LNA, LO static
-  write_deck $folder compression_rf [file join $root tb compression_rf.spice] $root $cells
-  set rf [step_rows [simulate $folder compression_rf] rf_step 4]
-  lassign [fit_cubic [column $rf 1] [column $rf 2]] switch_a1 switch_a3
-  lassign [fit_cubic [column $rf 2] [column $rf 3]] lna_a1 lna_a3
+  # Columns: dBm, half EMF, ANT, RX, LNA_OUT.
+  set deck [file join $root tb compression_rf.spice]
+  set rf [compression_run $folder compression_rf $deck $root $cells rf_step 5 $rf_steps]
+  set top [top_step [column $rf 1] [column $rf 3] [column $rf 4] [dbm_amplitude $rf_ceiling_dbm]]
+  set rf_top_dbm [format %.2f [amplitude_dbm $top]]
+  lappend rf {*}[compression_run $folder compression_rf_top $deck $root $cells rf_step 5 $rf_top_dbm]
+  set stages {input 1 2 switch 2 3 lna 3 4}
+  foreach {block input output} $stages {
+    lassign [fit_cubic [column $rf $input] [column $rf $output]] ${block}_a1 ${block}_a3
+    set ${block}_compression [compression_db [column $rf $input] [column $rf $output]]
+  }
 
   # mixer with its LO buffer
-  write_deck $folder compression_mixer [file join $root tb compression_mixer.spice] $root $cells
-  set mixer [step_rows [simulate $folder compression_mixer] mixer_step 3]
+  # Columns: EMF, RF, IF.
+  set deck [file join $root tb compression_mixer.spice]
+  set mixer [compression_run $folder compression_mixer $deck $root $cells mixer_step 3 $mixer_steps]
+  set top [top_step [column $mixer 0] [column $mixer 1] [column $mixer 2] $mixer_ceiling]
+  set mixer_top_emf_mv [format %.1f [expr {1000 * $top}]]
+  lappend mixer {*}[compression_run $folder compression_mixer_top $deck $root $cells mixer_step 3 [expr {$mixer_top_emf_mv / 1000}]]
   lassign [fit_cubic [column $mixer 1] [column $mixer 2]] mixer_a1 mixer_a3
+  set mixer_compression [compression_db [column $mixer 1] [column $mixer 2]]
 
   # transistor chain
   write_deck $folder chain [file join $root tb receive.spice] $root $cells
   set chain_gain [printed_value [simulate $folder chain] conversion_gain_db]
 
   # Verilog-A model
+  set blocks {input switch lna mixer}
   set handle [open [file join $folder params.spice] w]
   puts $handle ".param vdd=$::env(SIGNOFF_VDD) rin=50 if_pole=$if_pole lo_knee=0.05 if_cm=0.6"
-  foreach name {switch_a1 switch_a3 lna_a1 lna_a3 mixer_a1 mixer_a3} {
-    puts $handle ".param $name=[set $name]"
+  foreach block $blocks {
+    puts $handle ".param ${block}_a1=[set ${block}_a1] ${block}_a3=[set ${block}_a3]"
   }
   close $handle
   write_deck $folder model_tones [file join $root tb model_tones.spice] $root
@@ -138,18 +175,20 @@ proc model_bench {} {
   set model_gain [printed_value $model model_gain_db]
   set model_iip3 [printed_value $model model_iip3_dbm]
 
-  set figures {}
-  foreach block {switch lna mixer} {
+  set figures [list rf_top_dbm $rf_top_dbm mixer_top_emf_mv $mixer_top_emf_mv]
+  set coefficients {}
+  foreach block $blocks {
     set a1 [set ${block}_a1]
     set a3 [set ${block}_a3]
+    lappend coefficients $a1 $a3
     lappend figures ${block}_gain_db [expr {20 * log10($a1)}]
     lappend figures ${block}_a3 $a3
     if {$a3 != 0} {
       lappend figures ${block}_iip3_mv [expr {1000 * [iip3_amplitude $a1 $a3]}]
     }
+    lappend figures ${block}_top_compression_db [set ${block}_compression]
   }
-  set cascade [cascade_iip3_amplitude [list $switch_a1 $switch_a3 $lna_a1 $lna_a3 $mixer_a1 $mixer_a3]]
-  lappend figures cascade_iip3_dbm [amplitude_dbm $cascade]
+  lappend figures cascade_iip3_dbm [amplitude_dbm [cascade_iip3_amplitude $coefficients]]
   lappend figures chain_gain_db $chain_gain model_gain_db $model_gain
   lappend figures gain_error_db [gain_error $model_gain $chain_gain]
   lappend figures iip3_dbm $model_iip3

@@ -28,7 +28,8 @@ rlon lo_source_n lo_inn 50
 
 * MODEL
 nrx ant lo_inp lo_inn ifp ifn ortal_rx
-.model ortal_rx ortal_rx_model rin={rin} switch_a1={switch_a1} switch_a3={switch_a3}
+.model ortal_rx ortal_rx_model rin={rin} input_a1={input_a1} input_a3={input_a3}
++ switch_a1={switch_a1} switch_a3={switch_a3}
 + lna_a1={lna_a1} lna_a3={lna_a3} mixer_a1={mixer_a1} mixer_a3={mixer_a3}
 + if_pole={if_pole} lo_knee={lo_knee} if_cm={if_cm}
 

@@ -43,6 +43,92 @@ foreach {name inputs outputs} {
   check $name $raised "fit_cubic '$inputs' '$outputs': [expr {$raised ? $message : {no error}}]"
 }
 
+# COMPRESSION
+# a1 = 4 and a3 = -20 give gains 3.9985 at 0.01 and 3.85 at 0.1, so 0.3287 dB.
+set inputs {0.01 0.05 0.1}
+set outputs [cubic_outputs $inputs 4.0 -20.0]
+foreach {order fit_inputs fit_outputs} [list rising $inputs $outputs falling [lreverse $inputs] [lreverse $outputs] \
+  middle_first {0.05 0.1 0.01} [cubic_outputs {0.05 0.1 0.01} 4.0 -20.0]] {
+  set value [compression_db $fit_inputs $fit_outputs]
+  check compression_db_$order [near $value 0.328727 1e-5] "compression_db=$value, expected 0.328727"
+}
+
+set value [compression_db {0.05 0.4} [cubic_outputs {0.05 0.4} 0.9 2.0]]
+check compression_db_expansive [near $value -2.017131 1e-5] "compression_db=$value, expected -2.017131"
+
+foreach {name inputs outputs} {
+  compression_db_single_step {0.01} {0.04}
+  compression_db_unequal_lengths {0.01 0.02} {0.04}
+  compression_db_garbled {0.01 0.02} {0.04 x}
+  compression_db_zero_output {0.01 0.02} {0.04 0}
+} {
+  check $name [catch {compression_db $inputs $outputs}] "compression_db '$inputs' '$outputs' must fail"
+}
+
+# A^2 = 4/3 * 4/20 * (1 - 10^(-0.5/20)) for 0.5 dB, and 10^(-1/20) for 1 dB.
+set value [compression_amplitude 4 -20 0.5]
+check compression_amplitude_half_db [near $value 0.1221356 1e-6] "compression_amplitude=$value, expected 0.1221356"
+set value [compression_amplitude 4 -20 1.0]
+check compression_amplitude_one_db [near $value 0.1702931 1e-6] "compression_amplitude=$value, expected 0.1702931"
+set gain [expr {20 * log10((4 - 15 * 0.1221356 ** 2) / 4)}]
+check compression_amplitude_cubic_gain [near $gain -0.5 1e-5] "gain at the amplitude $gain dB, expected -0.5"
+
+foreach {name a1 a3 decibels} {
+  compression_amplitude_expansive 0.9 2.0 0.5
+  compression_amplitude_linear 4 0 0.5
+  compression_amplitude_negative_gain -4 -20 0.5
+  compression_amplitude_garbled 4 -2x 0.5
+  compression_amplitude_no_compression 4 -20 0
+} {
+  check $name [catch {compression_amplitude $a1 $a3 $decibels}] "compression_amplitude $a1 $a3 $decibels must fail"
+}
+
+# TOP STEP
+# The sources are twice the block's inputs, as half EMF against EMF, so the
+# top step is twice the cubic's 0.5 dB amplitude of 0.1221356.
+set inputs {0.01 0.03 0.06}
+set outputs [cubic_outputs $inputs 4.0 -20.0]
+set sources [lmap input $inputs {expr {2 * $input}}]
+foreach {order step_sources step_inputs step_outputs} [list rising $sources $inputs $outputs \
+  falling [lreverse $sources] [lreverse $inputs] [lreverse $outputs]] {
+  set value [top_step $step_sources $step_inputs $step_outputs 1.0]
+  check top_step_$order [near $value 0.2442712 1e-6] "top_step=$value, expected 0.2442712"
+}
+
+set value [top_step $sources $inputs $outputs 0.2]
+check top_step_ceiling [expr {$value == 0.2}] "top_step=$value, expected the ceiling 0.2"
+
+set value [top_step $sources $inputs [cubic_outputs $inputs 0.9 2.0] 0.2]
+check top_step_expansive [expr {$value == 0.2}] "top_step=$value, expected the ceiling 0.2"
+
+# Fifth-order terms of either sign move the compression at the top step only a
+# little from 0.5 dB: the fundamental of a5*x^5 is (5/8)*a5*A^5.
+proc quintic_outputs {inputs a1 a3 a5} {
+  lmap input $inputs {expr {$a1 * $input + 0.75 * $a3 * $input ** 3 + 0.625 * $a5 * $input ** 5}}
+}
+foreach {name inputs ceiling a1 a3 a5} {
+  top_step_quintic_compressive {0.03 0.1} 0.2 2.62 -13.0 -150.0
+  top_step_quintic_expansive {0.003 0.03 0.045 0.056} 0.1 3.1 -44.0 600.0
+} {
+  set top [top_step $inputs $inputs [quintic_outputs $inputs $a1 $a3 $a5] $ceiling]
+  set steps [concat $inputs $top]
+  set value [compression_db $steps [quintic_outputs $steps $a1 $a3 $a5]]
+  check $name [expr {$top < $ceiling && [near $value 0.5 0.03]}] "top_step=$top with compression $value dB, expected 0.5 dB within 0.03"
+}
+
+set inputs {0.01 0.03 0.06}
+set outputs [cubic_outputs $inputs 4.0 -20.0]
+foreach {name sources inputs outputs ceiling} [list \
+  top_step_lower_steps_compressed {0.01 0.1 0.15} {0.01 0.1 0.15} [cubic_outputs {0.01 0.1 0.15} 4.0 -20.0] 1.0 \
+  top_step_ceiling_below_steps {0.02 0.06 0.12} $inputs $outputs 0.1 \
+  top_step_unequal_lengths {0.02 0.06} $inputs $outputs 1.0 \
+  top_step_garbled_source {0.02 abc 0.12} $inputs $outputs 1.0 \
+  top_step_garbled_output {0.02 0.06 0.12} $inputs {0.04 0.12 nan} 1.0 \
+  top_step_no_steps {} {} {} 1.0 \
+] {
+  check $name [catch {top_step $sources $inputs $outputs $ceiling}] "top_step '$sources' '$inputs' '$outputs' $ceiling must fail"
+}
+
 # INTERCEPTS AND POWER
 set value [iip3_amplitude 4 -60]
 check iip3_lna [near $value 0.298142 1e-6] "iip3_amplitude=$value, expected 0.298142"
@@ -82,8 +168,8 @@ check model_continuous_time [expr {$banned eq ""}] "event or delay constructs in
 # TONES DECK
 set model_deck [string map [list {$ROOT/build/model/ortal_rx.osdi} $model_osdi {$ROOT} $root] \
   [read_file [file join $root tb model_tones.spice]]]
-set typical_params {vdd 1.2 rin 50 switch_a1 0.9 switch_a3 -0.1 lna_a1 4 lna_a3 -60
-  mixer_a1 2.5 mixer_a3 -15 if_pole 30e6 lo_knee 0.05 if_cm 0.6}
+set typical_params {vdd 1.2 rin 50 input_a1 1.1 input_a3 0.5 switch_a1 0.9 switch_a3 -0.1
+  lna_a1 4 lna_a3 -60 mixer_a1 2.5 mixer_a3 -15 if_pole 30e6 lo_knee 0.05 if_cm 0.6}
 
 proc model_run {name changes {deck ""} {params_line ""}} {
   global root model_deck typical_params
@@ -123,17 +209,19 @@ proc startup_gain_db {a1 if_pole {iip3_amplitude Inf}} {
   return [expr {20 * log10($a1 * (1 - $loss) * (1 - $compression))}]
 }
 
-# The LNA case runs with a 300 MHz pole, whose start-up costs 0.02 dB.
+# The input and LNA cases run with a 300 MHz pole, whose start-up costs 0.02 dB.
 foreach {name changes} {
+  model_input_limits {input_a3 -30 lna_a3 -6 mixer_a3 -1.5 if_pole 300e6}
   model_lna_limits {lna_a3 -200 mixer_a3 -1.5 if_pole 300e6}
   model_mixer_limits {lna_a3 -6 mixer_a3 -40}
 } {
   set params [dict merge $typical_params $changes]
   set coefficients {}
-  foreach key {switch_a1 switch_a3 lna_a1 lna_a3 mixer_a1 mixer_a3} {
-    lappend coefficients [dict get $params $key]
+  set chain_a1 1.0
+  foreach block {input switch lna mixer} {
+    lappend coefficients [dict get $params ${block}_a1] [dict get $params ${block}_a3]
+    set chain_a1 [expr {$chain_a1 * [dict get $params ${block}_a1]}]
   }
-  set chain_a1 [expr {[lindex $coefficients 0] * [lindex $coefficients 2] * [lindex $coefficients 4]}]
   set if_pole [dict get $params if_pole]
   set iip3_amplitude [cascade_iip3_amplitude $coefficients]
   set expected_iip3 [amplitude_dbm $iip3_amplitude]
@@ -157,11 +245,11 @@ foreach {name changes} {
 
 # With every a3 at 0 the products lie at the floor, so no IIP3 is printed.
 # The slow pole shows its 2 MHz loss given back, which is 0.26 dB here.
-lassign [model_run model_linear {switch_a3 0 lna_a3 0 mixer_a3 0 if_pole 8e6}] status output
+lassign [model_run model_linear {input_a3 0 switch_a3 0 lna_a3 0 mixer_a3 0 if_pole 8e6}] status output
 set gain [figure $output model_gain_db]
 set iip3 [figure $output model_iip3_dbm]
 set im3 [figure $output model_im3_dbc]
-set expected_gain [startup_gain_db 9.0 8e6]
+set expected_gain [startup_gain_db 9.9 8e6]
 check model_linear_gain [expr {$status == 0 && [near $gain $expected_gain 0.01]}] \
   "model_gain_db=$gain, expected [format %.3f $expected_gain]"
 check model_linear_no_iip3 [expr {$iip3 eq "" && $im3 eq "" && [string match "*no model_iip3_dbm*" $output]}] \
@@ -192,8 +280,9 @@ set printed [concat [figures $output model_gain_db] [figures $output model_iip3_
 check model_missing_osdi [expr {$status != 0 && $printed eq ""}] "exit status $status, figures '$printed'"
 
 foreach {name params_line} {
-  model_params_missing ".param vdd=1.2 rin=50 switch_a1=0.9 switch_a3=-0.1 lna_a1=4 lna_a3=-60"
-  model_params_garbled ".param vdd=1.2 rin=50 switch_a1=0.9 switch_a3=-0.1 lna_a1=4 lna_a3=-60 mixer_a1=abc mixer_a3=-15 if_pole=30e6 lo_knee=0.05 if_cm=0.6"
+  model_params_missing ".param vdd=1.2 rin=50 input_a1=1.1 input_a3=0.5 switch_a1=0.9 switch_a3=-0.1 lna_a1=4 lna_a3=-60"
+  model_input_missing ".param vdd=1.2 rin=50 switch_a1=0.9 switch_a3=-0.1 lna_a1=4 lna_a3=-60 mixer_a1=2.5 mixer_a3=-15 if_pole=30e6 lo_knee=0.05 if_cm=0.6"
+  model_params_garbled ".param vdd=1.2 rin=50 input_a1=1.1 input_a3=0.5 switch_a1=0.9 switch_a3=-0.1 lna_a1=4 lna_a3=-60 mixer_a1=abc mixer_a3=-15 if_pole=30e6 lo_knee=0.05 if_cm=0.6"
 } {
   lassign [model_run $name {} "" $params_line] status output
   set printed [concat [figures $output model_gain_db] [figures $output model_iip3_dbm] [figures $output model_im3_dbc]]

@@ -55,7 +55,7 @@ if {$corner_line ne "* tt"} {
 set handle [open $params]
 set params_text [read $handle]
 close $handle
-foreach name {switch_a1 switch_a3 lna_a1 lna_a3 mixer_a1 mixer_a3 if_pole} {
+foreach name {input_a1 input_a3 switch_a1 switch_a3 lna_a1 lna_a3 mixer_a1 mixer_a3 if_pole} {
   if {![regexp "\[ \t\]$name=(\\S+)" $params_text -> value] || ![string is double -strict $value]} {
     puts stderr "plots: $params has no number for $name"
     exit 1
