@@ -9,9 +9,11 @@ set if_pole 33e6
 # The lower steps are fixed, in dBm available at ANT and in volts of the
 # mixer's source EMF. top_step adds one step for each run at the 0.5 dB
 # compression of its block (the LNA, the mixer), no higher than the ceiling.
+# The lower steps must stay under 0.5 dB at every corner, and the mixer
+# already loses 0.63 dB at 0.1 V at ss_cold, so its second step is 0.06 V.
 set rf_steps {-40 -20 -17 -15}
 set rf_ceiling_dbm -10
-set mixer_steps {0.03 0.1}
+set mixer_steps {0.03 0.06}
 set mixer_ceiling 0.2
 
 # OUTPUT READING
