@@ -151,9 +151,9 @@ mos MPULLDOWN2 sg13_lv_nmos 86 23.09 1 0.13 1
 mos MPULLDOWN3 sg13_lv_nmos 90 23.09 1 0.13 1
 
 # RESISTORS
-res RREPLICA 102 37.7 1 13.35
-res RRETURN 107.5 44.55 4 3.12
-res R1 166 46.44 4 4.35
+res RREPLICA 102 38.915 1 20.03
+res RRETURN 107.5 45.33 4 4.68
+res R1 166 46.66 4 4.79
 res RGATE2 112 30 0.5 7.51
 res RREFERENCE3 145 25 1 0.66
 res RDEGEN 158.5 25 20 0.88
@@ -383,12 +383,10 @@ rect metal2 137.2 50.71 138.2 51.6
 rect via2 137.2 51.0 138.2 51.6
 rect metal3 137.2 49.71 138.2 53.3
 stack 3 4 137.2 52.5 138.2 53.3 0.1 0
-lead RREPLICA top 46.4
-rect via2 101.5 45.8 102.5 46.4
-rect metal3 101.5 45.8 102.5 49.47
+head RREPLICA top
 head RREPLICA bottom
-rect metal3 101.5 30.6 106.0 31.2
-rect metal3 105.0 30.6 106.0 37.1
+rect metal3 101.5 28.4 106.0 29.0
+rect metal3 105.0 28.4 106.0 37.1
 lead RGATE1 bottom 25.3
 stack 2 4 214.82 25.3 215.18 25.9 0.1 0.1
 rect metal4 214.5 25.2 215.5 53.3
