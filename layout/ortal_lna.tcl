@@ -401,9 +401,23 @@ lead RGATE2 top 34.3
 rect metal2 111.82 33.8 132 34.3
 rect metal2 130.2 32.71 131.8 34.3
 stack 2 5 130.2 33.3 131.8 34.3 0.1 0.1
-rect metal5 130.2 33.3 131.8 56.45
-rect metal5 130.2 52.0 159.4 53.0
-rect metal5 158.4 52.0 159.4 56.45
+
+# Both gate rows of M2 are fed, so that no finger hangs on one contact. The
+# top row has a via2 row under a plate that rises to Metal5 over the device,
+# and the bottom row comes up a Metal2 riser at either end to the same plate.
+rect via2 116.45 32.71 139.55 32.91
+rect metal3 115.0 32.66 141.0 33.3
+stack 3 5 115.1 33.2 140.9 40.7 0.1 0.1
+foreach {x0 x1} {115.1 115.9 140.1 140.9} {
+  rect metal2 $x0 28.27 $x1 34.3
+  rect via2 [expr {$x0 + 0.1}] 33.5 [expr {$x1 - 0.1}] 34.1
+}
+rect metal2 115.1 28.27 116.5 28.47
+rect metal2 139.5 28.27 140.9 28.47
+rect metal5 128.5 40.0 133.5 53.6
+rect metal5 128.5 50.6 159.7 53.6
+rect metal5 130.2 53.0 131.8 56.45
+rect metal5 158.1 53.0 159.7 56.45
 lead RGATE2 bottom 24.4
 stack 2 4 111.6 24.4 112.4 25.0 0.1 0.1
 rect metal4 111.6 21.2 112.4 25.0
