@@ -457,8 +457,14 @@ rect metal2 196 30.5 197 31.1
 rect via2 196 30.5 197 31.1
 rect metal3 196 30.5 197 40.0
 stack 2 5 196 39.4 197 40.0 0 0.1
-rect metal5 196 39.4 197 56.45
 rect metal5 191.5 54.6 197 56.45
+
+# The top gate row leaves M3 on a wide Metal2 to Metal4 run, clear of the
+# drain plate, to a wide Metal5 riser to CGATE3.
+rect metal2 166.45 30.66 197.0 31.46
+stack 2 4 167.4 30.76 196.9 31.36 0.1 0.1
+stack 4 5 193.7 30.76 196.9 31.36 0.1 0.1
+rect metal5 193.6 30.66 197.0 56.45
 rect metal2 196 39.3 197 42.2
 lead RGATE3 top 42.2
 rect metal2 196 41.6 200.18 42.2
