@@ -370,6 +370,14 @@ rect metal3 171 41.7 226.92 42.3
 lead RGATE1 top 42.3
 rect via2 214.82 41.7 215.18 42.3
 stack 3 6 225.28 41.7 226.92 43.4 0.1 0.1
+
+# M1's gate row is strapped along its length by a via2 row to a Metal3 and
+# Metal4 run, which widens past X's plate and steps over BIAS_M1 on Metal3.
+rect via2 114.75 42.27 155.25 42.47
+stack 3 4 114.7 41.8 214.1 42.42 0.1 0.1
+stack 3 4 156.5 41.1 214.1 42.42 0.1 0.1
+stack 3 4 215.9 41.1 220.0 42.2 0.1 0.1
+stack 3 6 220.1 41.1 226.92 43.4 0.1 0.1
 rect metal6 225.18 41.6 227.02 55.86
 rect metal6 225.28 55.8 226.92 56.45
 rect metal6 225.18 52.0 254.72 55.86
