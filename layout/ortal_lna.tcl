@@ -336,20 +336,24 @@ stack 3 4 [expr {$drain - 0.1}] 19.7 [expr {$drain + 0.1}] 20.3 0 0.1
 # X
 # The input MIM's bottom plates, the common-gate source, the DC return and
 # the top plates of CGATE2 share one short node. Bars keep 0.6 um from the
-# MIM plates (1.64 um on TopMetal1) and reach each tab by a link.
-rect metal5 14 54.4 127 55.8
+# MIM plates (1.64 um on TopMetal1) and reach each tab by a link. A Metal5
+# plate over M1 takes its sources along their whole length, and GATE_M2 goes
+# round M1 to leave room for it.
+rect metal5 14 50.0 127 55.8
 foreach x {15.8 42.6 69.4 96.2} {
   rect metal5 [expr {$x - 0.5}] 55.8 [expr {$x + 0.5}] 56.45
 }
-rect metal6 122 54.22 160 55.86
+rect metal6 111.3 50.0 160 55.86
 foreach x {131.1 158.9} {
   rect metal6 [expr {$x - 0.82}] 55.8 [expr {$x + 0.82}] 56.45
 }
-rect via5 122.5 54.64 126.5 55.44
+rect via5 111.8 50.5 126.5 55.4
 strap M1 S -0.72 -0.12 110.5 156.1
 plate 3 4 110.5 42.87 156.1 43.47
 stack 3 5 110.6 42.87 112.9 43.47 0.1 0.1
 rect metal5 110.5 42.8 113 55.8
+rect metal5 104.0 42.8 155.9 50.0
+rect via4 110.7 42.97 155.5 43.37
 head RRETURN top
 rect metal3 105.5 46.1 113.0 48.2
 stack 3 5 110.6 46.2 112.9 48.1 0.1 0.1
@@ -422,8 +426,9 @@ foreach {x0 x1} {115.1 115.9 140.1 140.9} {
 }
 rect metal2 115.1 28.27 116.5 28.47
 rect metal2 139.5 28.27 140.9 28.47
-rect metal5 128.5 40.0 133.5 53.6
-rect metal5 128.5 50.6 159.7 53.6
+rect metal5 140.9 33.1 163.0 38.0
+rect metal5 156.6 33.1 163.0 53.6
+rect metal5 130.2 50.6 159.7 53.6
 rect metal5 130.2 53.0 131.8 56.45
 rect metal5 158.1 53.0 159.7 56.45
 lead RGATE2 bottom 24.4
