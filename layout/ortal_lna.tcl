@@ -426,9 +426,9 @@ foreach {x0 x1} {115.1 115.9 140.1 140.9} {
 }
 rect metal2 115.1 28.27 116.5 28.47
 rect metal2 139.5 28.27 140.9 28.47
-rect metal5 140.9 33.1 163.0 38.0
-rect metal5 156.6 33.1 163.0 53.6
-rect metal5 130.2 50.6 159.7 53.6
+rect metal5 140.9 33.1 163.0 42.2
+rect metal5 156.6 33.1 163.0 55.8
+rect metal5 130.2 50.6 163.0 55.8
 rect metal5 130.2 53.0 131.8 56.45
 rect metal5 158.1 53.0 159.7 56.45
 lead RGATE2 bottom 24.4
