@@ -461,6 +461,19 @@ rect metal5 160.0 17.4 161.6 30.31
 head RLOAD top
 plate 3 5 140.0 17.0 160.0 19.2
 
+# ANTENNA DIODE
+# DGATE2 is the kit's P+ antenna diode, since Magic's resistance extraction
+# stops on the N+ one. It sits under GATE_M2's riser, with its well ring
+# joined to R1's VDD head. The anode's Metal1 is grown by 0.05 um for M1.c1.
+box 160.0 46.0 160.0 46.0
+magic::gencell sg13g2::dpantenna DGATE2 w 0.45 l 0.45 doports 0
+rect metal1 160.33 46.375 160.84 46.795
+stack 2 5 160.485 46.485 160.685 46.685 0.1 0.1
+rect metal1 161.1 46.3 163.0 46.9
+stack 1 3 162.5 46.4 162.9 46.8 0.1 0.1
+rect metal3 162.4 46.3 163.0 48.9
+rect metal3 162.4 48.6 164.5 48.9
+
 # M3, DEGEN AND GATE_M3
 strap M3 S -0.72 -0.12 149.3 167.6
 head RDEGEN top
@@ -473,11 +486,11 @@ stack 2 5 196 39.4 197 40.0 0 0.1
 rect metal5 191.5 54.6 197 56.45
 
 # The top gate row leaves M3 on a wide Metal2 to Metal4 run, clear of the
-# drain plate, to a wide Metal5 riser to CGATE3.
+# drain plate, to a Metal5 riser to CGATE3.
 rect metal2 166.45 30.66 197.0 31.46
 stack 2 4 167.4 30.76 196.9 31.36 0.1 0.1
-stack 4 5 193.7 30.76 196.9 31.36 0.1 0.1
-rect metal5 193.6 30.66 197.0 56.45
+stack 4 5 195.5 30.76 196.9 31.36 0.1 0.1
+rect metal5 195.4 30.66 197.0 56.45
 rect metal2 196 39.3 197 42.2
 lead RGATE3 top 42.2
 rect metal2 196 41.6 200.18 42.2

@@ -206,7 +206,16 @@ at 8.6 mA} 1130 -390 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1090 240 3 0 {name=CGATE2[7:0] model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
 T {8 pF, 16 x M2 gate,
 6% loss} 960 290 0 0 0.2 0.2 {}
-N 1120 240 1220 240 {lab=GATE_M2}
+N 1120 240 1160 240 {lab=GATE_M2}
+N 1160 240 1220 240 {lab=GATE_M2}
+C {sg13g2_pr/dpantenna.sym} 1160 300 2 0 {name=DGATE2 model=dpantenna l=0.45u w=0.45u spiceprefix=X}
+N 1160 240 1160 270 {lab=GATE_M2}
+C {lab_pin.sym} 1160 330 0 0 {name=l40 sig_type=std_logic lab=VDD}
+T {0.2 um2 antenna diode for
+CGATE2's Metal5 plates on
+M2's gate, P+ because Magic's
+resistance extraction stops
+on the N+ one} 880 380 0 0 0.2 0.2 {}
 N 1220 240 1280 240 {lab=GATE_M2}
 C {lab_wire.sym} 1250 240 0 0 {name=l24 sig_type=std_logic lab=GATE_M2}
 C {sg13g2_pr/rppd.sym} 1220 310 2 0 {name=RGATE2 w=0.5u l=7.51u model=rppd body=VSS b=0 m=1 spiceprefix=X}
