@@ -151,9 +151,9 @@ mos MPULLDOWN2 sg13_lv_nmos 86 23.09 1 0.13 1
 mos MPULLDOWN3 sg13_lv_nmos 90 23.09 1 0.13 1
 
 # RESISTORS
-res RREPLICA 102 37.7 1 13.35
-res RRETURN 107.5 44.55 4 3.12
-res R1 166 46.44 4 4.35
+res RREPLICA 102 38.915 1 20.03
+res RRETURN 107.5 45.33 4 4.68
+res R1 166 46.66 4 4.79
 res RGATE2 112 30 0.5 7.51
 res RREFERENCE3 145 25 1 0.66
 res RDEGEN 158.5 25 20 0.88
@@ -336,20 +336,24 @@ stack 3 4 [expr {$drain - 0.1}] 19.7 [expr {$drain + 0.1}] 20.3 0 0.1
 # X
 # The input MIM's bottom plates, the common-gate source, the DC return and
 # the top plates of CGATE2 share one short node. Bars keep 0.6 um from the
-# MIM plates (1.64 um on TopMetal1) and reach each tab by a link.
-rect metal5 14 54.4 127 55.8
+# MIM plates (1.64 um on TopMetal1) and reach each tab by a link. A Metal5
+# plate over M1 takes its sources along their whole length, and GATE_M2 goes
+# round M1 to leave room for it.
+rect metal5 14 50.0 127 55.8
 foreach x {15.8 42.6 69.4 96.2} {
   rect metal5 [expr {$x - 0.5}] 55.8 [expr {$x + 0.5}] 56.45
 }
-rect metal6 122 54.22 160 55.86
+rect metal6 111.3 50.0 160 55.86
 foreach x {131.1 158.9} {
   rect metal6 [expr {$x - 0.82}] 55.8 [expr {$x + 0.82}] 56.45
 }
-rect via5 122.5 54.64 126.5 55.44
+rect via5 111.8 50.5 126.5 55.4
 strap M1 S -0.72 -0.12 110.5 156.1
 plate 3 4 110.5 42.87 156.1 43.47
 stack 3 5 110.6 42.87 112.9 43.47 0.1 0.1
 rect metal5 110.5 42.8 113 55.8
+rect metal5 104.0 42.8 155.9 50.0
+rect via4 110.7 42.97 155.5 43.37
 head RRETURN top
 rect metal3 105.5 46.1 113.0 48.2
 stack 3 5 110.6 46.2 112.9 48.1 0.1 0.1
@@ -370,6 +374,14 @@ rect metal3 171 41.7 226.92 42.3
 lead RGATE1 top 42.3
 rect via2 214.82 41.7 215.18 42.3
 stack 3 6 225.28 41.7 226.92 43.4 0.1 0.1
+
+# M1's gate row is strapped along its length by a via2 row to a Metal3 and
+# Metal4 run, which widens past X's plate and steps over BIAS_M1 on Metal3.
+rect via2 114.75 42.27 155.25 42.47
+stack 3 4 114.7 41.8 214.1 42.42 0.1 0.1
+stack 3 4 156.5 41.1 214.1 42.42 0.1 0.1
+stack 3 4 215.9 41.1 220.0 42.2 0.1 0.1
+stack 3 6 220.1 41.1 226.92 43.4 0.1 0.1
 rect metal6 225.18 41.6 227.02 55.86
 rect metal6 225.28 55.8 226.92 56.45
 rect metal6 225.18 52.0 254.72 55.86
@@ -383,12 +395,10 @@ rect metal2 137.2 50.71 138.2 51.6
 rect via2 137.2 51.0 138.2 51.6
 rect metal3 137.2 49.71 138.2 53.3
 stack 3 4 137.2 52.5 138.2 53.3 0.1 0
-lead RREPLICA top 46.4
-rect via2 101.5 45.8 102.5 46.4
-rect metal3 101.5 45.8 102.5 49.47
+head RREPLICA top
 head RREPLICA bottom
-rect metal3 101.5 30.6 106.0 31.2
-rect metal3 105.0 30.6 106.0 37.1
+rect metal3 101.5 28.4 106.0 29.0
+rect metal3 105.0 28.4 106.0 37.1
 lead RGATE1 bottom 25.3
 stack 2 4 214.82 25.3 215.18 25.9 0.1 0.1
 rect metal4 214.5 25.2 215.5 53.3
@@ -403,9 +413,24 @@ lead RGATE2 top 34.3
 rect metal2 111.82 33.8 132 34.3
 rect metal2 130.2 32.71 131.8 34.3
 stack 2 5 130.2 33.3 131.8 34.3 0.1 0.1
-rect metal5 130.2 33.3 131.8 56.45
-rect metal5 130.2 52.0 159.4 53.0
-rect metal5 158.4 52.0 159.4 56.45
+
+# Both gate rows of M2 are fed, so that no finger hangs on one contact. The
+# top row has a via2 row under a plate that rises to Metal5 over the device,
+# and the bottom row comes up a Metal2 riser at either end to the same plate.
+rect via2 116.45 32.71 139.55 32.91
+rect metal3 115.0 32.66 141.0 33.3
+stack 3 5 115.1 33.2 140.9 40.7 0.1 0.1
+foreach {x0 x1} {115.1 115.9 140.1 140.9} {
+  rect metal2 $x0 28.27 $x1 34.3
+  rect via2 [expr {$x0 + 0.1}] 33.5 [expr {$x1 - 0.1}] 34.1
+}
+rect metal2 115.1 28.27 116.5 28.47
+rect metal2 139.5 28.27 140.9 28.47
+rect metal5 140.9 33.1 163.0 42.2
+rect metal5 156.6 33.1 163.0 55.8
+rect metal5 130.2 50.6 163.0 55.8
+rect metal5 130.2 53.0 131.8 56.45
+rect metal5 158.1 53.0 159.7 56.45
 lead RGATE2 bottom 24.4
 stack 2 4 111.6 24.4 112.4 25.0 0.1 0.1
 rect metal4 111.6 21.2 112.4 25.0
@@ -436,6 +461,19 @@ rect metal5 160.0 17.4 161.6 30.31
 head RLOAD top
 plate 3 5 140.0 17.0 160.0 19.2
 
+# ANTENNA DIODE
+# DGATE2 is the kit's P+ antenna diode, since Magic's resistance extraction
+# stops on the N+ one. It sits under GATE_M2's riser, with its well ring
+# joined to R1's VDD head. The anode's Metal1 is grown by 0.05 um for M1.c1.
+box 160.0 46.0 160.0 46.0
+magic::gencell sg13g2::dpantenna DGATE2 w 0.45 l 0.45 doports 0
+rect metal1 160.33 46.375 160.84 46.795
+stack 2 5 160.485 46.485 160.685 46.685 0.1 0.1
+rect metal1 161.1 46.3 163.0 46.9
+stack 1 3 162.5 46.4 162.9 46.8 0.1 0.1
+rect metal3 162.4 46.3 163.0 48.9
+rect metal3 162.4 48.6 164.5 48.9
+
 # M3, DEGEN AND GATE_M3
 strap M3 S -0.72 -0.12 149.3 167.6
 head RDEGEN top
@@ -445,8 +483,14 @@ rect metal2 196 30.5 197 31.1
 rect via2 196 30.5 197 31.1
 rect metal3 196 30.5 197 40.0
 stack 2 5 196 39.4 197 40.0 0 0.1
-rect metal5 196 39.4 197 56.45
 rect metal5 191.5 54.6 197 56.45
+
+# The top gate row leaves M3 on a wide Metal2 to Metal4 run, clear of the
+# drain plate, to a Metal5 riser to CGATE3.
+rect metal2 166.45 30.66 197.0 31.46
+stack 2 4 167.4 30.76 196.9 31.36 0.1 0.1
+stack 4 5 195.5 30.76 196.9 31.36 0.1 0.1
+rect metal5 195.4 30.66 197.0 56.45
 rect metal2 196 39.3 197 42.2
 lead RGATE3 top 42.2
 rect metal2 196 41.6 200.18 42.2
