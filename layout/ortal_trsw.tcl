@@ -89,7 +89,7 @@ proc draw {} {
   band 0 4.88 20 even
   rect metal3 -1.5 1.99 0.5 2.89
   rect metal3 -1.5 6.87 0.5 7.77
-  rect metal3 -1.5 1.99 -1.0 7.77
+  rect metal3 -1.5 1.99 -0.3 7.77
 
   # RX
   band 0 0 40 odd
@@ -102,6 +102,19 @@ proc draw {} {
   band 0 4.88 20 odd
   band 12.24 4.88 20 odd
   rect metal3 10.3 5.67 25.2 6.57
+
+  # ANT AND RX STRAPS
+  # Both receive bands are widened on Metal3 and doubled on Metal4 and
+  # Metal5, ANT over the upper half of the series device and RX over its
+  # lower half and out to the pin.
+  foreach {level via} {4 via3 5 via4} {
+    rect metal$level -1.5 1.99 21.1 4.4
+    rect $via -1.4 2.09 20.96 4.3
+    rect metal$level 0.8 -1.5 31.0 1.69
+    rect $via 0.97 -1.4 30.9 1.59
+  }
+  rect metal3 0.8 -1.5 31.0 0.79
+  rect metal3 -1.5 2.89 21.06 4.4
 
   # SHUNT SOURCES
   # Each shunt's source band steps down to Metal1 beside its ring, with via2
