@@ -449,8 +449,11 @@ rect metal4 142.0 21.2 142.45 33.4
 # OUT
 # The drain straps rise to Metal5 along their whole length, and M2's drain
 # current comes down a 7 um riser between its source plates to a wide bus
-# over RLOAD.
-rect metal5 124 17.4 240 19.2
+# over RLOAD. The bus runs to the pin on Metal5 and Metal4, stepping over
+# BIAS_M3's trunk on Metal5.
+rect metal5 124 13.4 240 19.2
+stack 4 5 162.1 13.6 199.2 18.9 0.1 0.1
+stack 4 5 200.8 13.6 239.9 18.9 0.1 0.1
 rect metal5 121.5 13.4 161.6 19.2
 rect metal5 121.5 19.2 147.5 21.0
 plate 3 5 115.8 30.71 140.2 32.31
