@@ -548,7 +548,7 @@ rect metal5 166.0 21.7 171.54 27.5
 rect metal1 170.0 25.9 171.7 27.66
 
 # IN
-rect metal6 0 164.2 100 166.2
+rect metal6 0 164.2 100 168.2
 foreach x {15.8 42.6 69.4 96.2} {
   rect metal6 [expr {$x - 0.82}] 163.55 [expr {$x + 0.82}] 164.2
 }
