@@ -336,9 +336,10 @@ stack 3 4 [expr {$drain - 0.1}] 19.7 [expr {$drain + 0.1}] 20.3 0 0.1
 # X
 # The input MIM's bottom plates, the common-gate source, the DC return and
 # the top plates of CGATE2 share one short node. Bars keep 0.6 um from the
-# MIM plates (1.64 um on TopMetal1) and reach each tab by a link. A Metal5
-# plate over M1 takes its sources along their whole length, and GATE_M2 goes
-# round M1 to leave room for it.
+# MIM plates (1.64 um on TopMetal1) and reach each tab by a link. A via4
+# row takes M1's sources up to Metal5 along their whole length. GATE_M2
+# crosses M1 on a Metal5 riser through a gap in that row and also goes round
+# M1 on the right.
 rect metal5 14 50.0 127 55.8
 foreach x {15.8 42.6 69.4 96.2} {
   rect metal5 [expr {$x - 0.5}] 55.8 [expr {$x + 0.5}] 56.45
@@ -352,8 +353,10 @@ strap M1 S -0.72 -0.12 110.5 156.1
 plate 3 4 110.5 42.87 156.1 43.47
 stack 3 5 110.6 42.87 112.9 43.47 0.1 0.1
 rect metal5 110.5 42.8 113 55.8
-rect metal5 104.0 42.8 155.9 50.0
-rect via4 110.7 42.97 155.5 43.37
+rect metal5 104.0 42.8 127.9 50.0
+rect metal5 134.1 42.8 155.9 43.5
+rect via4 110.7 42.97 127.7 43.37
+rect via4 134.3 42.97 155.5 43.37
 head RRETURN top
 rect metal3 105.5 46.1 113.0 48.2
 stack 3 5 110.6 46.2 112.9 48.1 0.1 0.1
@@ -427,6 +430,7 @@ foreach {x0 x1} {115.1 115.9 140.1 140.9} {
 rect metal2 115.1 28.27 116.5 28.47
 rect metal2 139.5 28.27 140.9 28.47
 rect metal5 140.9 33.1 163.0 42.2
+rect metal5 128.5 40.0 133.5 55.8
 rect metal5 156.6 33.1 163.0 55.8
 rect metal5 130.2 50.6 163.0 55.8
 rect metal5 130.2 53.0 131.8 56.45
