@@ -200,3 +200,73 @@ Review of the plan for the drawn core
      - medium
      - signoff/ortal_crossings.toml, of kind models on the schematic, with tt and the four crossings as corners, holds the headroom rows. make crossings runs match, noise, startup, wakeup and receive there once, outside CI.
      - Those rows in CI, and doc/crossings.rst.
+
+Review of the signed-off specification
+--------------------------------------
+
+Every row was met in CI and every configuration ended SIGNOFF PASS when the drawn core, its extraction, the benches, the sign-off set-up, the model, the logic and the datasheet were read again, with single-corner runs of scratch copies to settle each case. The review found the signed-off figures of the drawn switch and LNA better than their layout.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - The merged extraction wrote ``pre_layout=0``, with which the kit's model shortens its overlap length and expects an extractor to add the gate-to-contact fringe, so it dropped about a third of the device capacitance (M1's Cgg 124 fF against 187 fF finger by finger) and lna_match read -9.69 dB at ff_hot against -8.23 dB. The documents blamed per-finger model terms.
+     - high
+     - ``layout/extract.tcl`` writes ``pre_layout=1`` on each merged device, and the drawn cells' own configurations sign off on signoff's RC extraction, finger by finger, with no ``extracted`` key. The notes now give the right reason.
+     - Every chain row of ``signoff/ortal.toml`` on the merged extraction, and lna_match and trsw_match on RC extraction at the five corners, in CI.
+   * - V2
+     - The LNA's ground and supply carried sixteen times the kit's current limit, and under RC extraction the noise figure was 7.52 dB at tt and 8.35 dB at ss_hot against the 6 dB row. Capacitance-only extraction hid it.
+     - high
+     - Every supply and ground wire and via of the LNA is sized to the kit's limits at ff_hot, with VSS pins at the ground points of M2, RDEGEN and RRETURN joined on TopMetal1, each reference on its device's ground and VDD on TopMetal1. The signal nets were then made wide as well: M2's gate is fed from both contact rows, M1's and M3's gates on wide runs, X on a Metal5 plate. The switch's ANT and RX bands run on three metals. The noise figure on RC extraction is 5.79 dB at ss_hot, under the 6 dB row at every corner but 0.29 dB short of the 0.5 dB margin, which is listed in ``signoff/pending``. The table of branches and the steps are in the failure notes.
+     - ``signoff/ortal_rc.toml`` (switch and LNA on RC extraction, the rest on the schematic): S11, the noise figure at the specification's limits and the switch-and-LNA gain floor at the five corners, in CI; ``make receive-rc`` for the conversion gain.
+   * - V3
+     - Bias M12 and M32 and the LO buffer's MCMFEED sat out of saturation at tt and the hot corners with no row watching them, and the LO buffer's input bias hung on MCMFEED.
+     - medium
+     - The bias core's unit devices, mirror and cascodes were resized so M12 and M32 saturate at the nine corners. The LO buffer's input bias is fed from VDD through a resistor and a sleep switch, and its tail is twice as wide, so no current source is left setting it.
+     - The headroom rows bias_m12_headroom and bias_m32_headroom, and the LO tail and pair rows, of ``signoff/ortal_crossings.toml`` at tt and the four crossings, in CI. The locked corners were run once on a scratch copy.
+   * - V4
+     - Statements that no longer held: the replica mirror's size, the cancelling note that left out RDEGEN, and the per-finger reason of V1.
+     - low
+     - Corrected in the failure notes, the schematic's comments and the README. The cancelling note now reads gm3 R1 4.2 with RDEGEN against gm2 Rp 2.8 at DC, after the change of R_ret and R1 for noise.
+     - Reading of the documents against the netlists.
+   * - V5
+     - The mixer fault was caught by 2 mV of headroom at one crossing, on the schematic, and its move of the model stayed inside the corner spread.
+     - medium
+     - Not changed here. The mixer's own gain row and its drawn cell come with the drawing of the mixer, where the fault is replaced by a slip in the schematic and the layout together.
+     - Listed in ``signoff/pending`` as a part still to build.
+   * - V6
+     - The headroom and noise-share benches had no tests, and the acceptance bench's worse-of-two pick was tested in one order only.
+     - medium
+     - ``tests/test_headroom.tcl`` runs the deck's own margin lines on a kit NMOS and PMOS in saturation and in triode, and a misnamed device must print nothing. ``tests/test_noise_shares.tcl`` runs the shares on a resistor stub with unequal hand values, and found that a missing device printed the previous part's share, which the deck no longer does. The acceptance stub runs with the worse phase first too.
+     - Those tests, in CI.
+   * - V7
+     - The chain noise estimate held the mixer's switches with ideal DC sources and left the LO buffer's outputs open.
+     - low
+     - The datasheet says so beside the figure. The buffer's inputs are AC-coupled, so a static input cannot steer it, and its own output noise is not in the estimate.
+     - The datasheet's noise section.
+   * - V8
+     - "DRC clean" did not say which rule groups ran, and the antenna rules never ran.
+     - low
+     - The README and datasheet name the groups that signoff runs (the kit's main deck on front and back end, and its extra rules; no density and no antenna rules). ``make antenna`` runs the kit's antenna deck on each drawn cell. It found M2's gate on CGATE2's Metal5 plates at a cumulative ratio of 252 (Ant.b), fixed by an antenna diode on GATE_M2 drawn in the schematic and the layout.
+     - ``make antenna``, recorded in the README.
+   * - V9
+     - The switch's fit was V(RX) against half the source EMF with the LNA as load, so its expansion was the LNA's input impedance.
+     - high for the datasheet
+     - The first stage is split in two: an input stage from half the EMF to the ANT node, and the switch from ANT to RX, fitted from V(ANT).
+     - The model bench at every corner (model_gain and iip3), and tests/test_model.tcl.
+   * - V10
+     - The cubic fits ran into compression (LNA 0.79 dB, mixer 1.41 dB at the top step), so a3 depended on where the steps stopped.
+     - medium
+     - Each compression run has fixed low steps and one top step where the cubic through them predicts 0.5 dB of compression, never above the old top, and the bench fails if the low steps already pass 0.5 dB. The LNA's a3 still moves with the range, because it has a strong fifth-order term (-37 /V^2 fitted to 0.44 dB, -52 /V^2 from a quintic); no row moves.
+     - The model bench's printed top-step compressions at every corner, and tests/test_model.tcl.
+   * - V11
+     - Datasheet figures that differed from their runs.
+     - low
+     - Every figure of the datasheet is taken again from its run, which it names.
+     - The datasheet.

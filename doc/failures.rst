@@ -16,7 +16,7 @@ S11 was -8.3 to -8.8 dB in the first cut
   Cause: 0.77 pF at node X, mostly the gate and Miller capacitance of a 288 um M2, and an input real part near 65 ohm. Fix: M2 of 184 um at a higher current density, a 15 pF input capacitor and I1 = 1 mA with R_ret = 220 ohm. S11 is now -10.2 dB at tt.
 
 The replica's PMOS mirror left saturation at ss_hot
-  Cause: the replica gate sits at V_X + Vgs1, about 0.86 V, which left the 0.5 um PMOS mirror 0.19 V against a 0.22 to 0.32 V saturation voltage, so I1 ran 11% low. Fix: 6 um by 0.3 um PMOS fingers (saturation voltage 0.15 V at tt) and a lower V_X (R_ret 220 ohm, R1 300 ohm).
+  Cause: the replica gate sits at V_X + Vgs1, about 0.86 V, which left the 0.5 um PMOS mirror 0.19 V against a 0.22 to 0.32 V saturation voltage, so I1 ran 11% low. Fix: a lower V_X (R_ret 220 ohm, R1 300 ohm at the time) and wider PMOS fingers, which are now 14 um by 0.6 um (see the note on longer LNA mirrors).
 
 Gain was 7.8 dB in the first cut
   Cause: RL of 36 ohm, and a 4 pF coupling capacitor to M2's gate that lost 15% against the gate capacitance. Fix: 8 pF and 2 pF coupling capacitors, and RL at its headroom limit of 54 ohm.
@@ -51,8 +51,14 @@ A weaker cascode bias only moved the loss from the units to M11
 The reference current followed the supply by 10%
   Cause: M14's drain sat on the PMOS mirror gate and moved with the supply, while M13 sat under its cascode, so the effective K moved, and from 1.08 to 1.32 V at ss_cold the reference went from 13.3 to 14.7 uA. Core PMOS of 2 um instead of 1 um did not move it. Fix: M32 cascodes M14 from the same gate line as M12, and R1 is 17.8 um long to keep 20 uA at tt. The reference now moves 1.9% over the supply at ss_cold (12.9 to 13.1 uA), but its spread over the corners grew, to 29.8 uA at slow-hot-fast-passives, where M11 keeps 0.039 V.
 
+Cascodes M12 and M32 left saturation with no row watching them
+  Cause: M12 saturates only while the unit device M13's Vgs covers the saturation voltages of both, and with M13 at W/L 4 that failed by 57 mV at ff_hot whatever the cascode voltage. M15, in strong inversion, raised the cascode voltage with temperature, and at 1.08 V the M32 stack had no room beside M9's 0.55 V. M12 sat at -22 mV at tt and -160 mV at ff_hot, M32 at -51 mV at ss_hot. Fix: unit devices of W/L 1.25 (M13 and the sinks, start-up sense and replica with it, 2.5 by 2 um), M14 at 10 by 2 um to keep K = 4, R1 30.7 um long to keep 20 uA at tt, PMOS mirror of W/L 128 for a Vsg near 0.39 V, M15 of 1 by 1 um so that it follows the unit's Vgs over temperature, and M12 and M32 twice as wide. Over tt, the four locked extremes and the four crossings M12 keeps at least 13 mV (fast_hot_low) and M32 18 mV (slow_hot_fast_passives), and both have headroom rows. The shared window costs M13 and M14 some margin, now 30 and 36 mV at worst (headroom bench on the schematic).
+
 Mixer and LO buffer
 -------------------
+
+The LO buffer's input bias hung on a PMOS in triode
+  Cause: MCMFEED, a PMOS mirror, fed the diode and resistor that set the pair's input common mode. At slow_hot_fast_passives that node must sit within 0.06 V of the 1.08 V supply to hold the pair's Vgs (0.73 V) and the tail's saturation voltage (0.25 V), so MCMFEED sat in triode at six of nine corners, down to -0.129 V, and no sizing could give it room. Fix: the input bias is fed from VDD through a 5.7 kohm rppd and a 4 um PMOS switch that opens in sleep, against the existing MCM and RCM (1 to 3.6), and the tail and its reference are twice as wide, so the tail's saturation voltage falls to about 0.20 V at ss and 85 C. Nothing that sets the input bias is a current source any more, so its headroom row went with it. Over the nine corners the tail keeps at least 0.057 V and the pair 0.317 V, the LO swing is at least 0.242 V (ss_cold), and the buffer draws 3.1% more at tt (headroom bench and a transient of the buffer on the schematic).
 
 Mixer gain was 4.2 dB in the first cut
   Cause: the PMOS bleeders, 0.26 um long and fed from a small diode, sat in triode, and their 0.57 mS output conductance pulled the 500 ohm loads down to 353 ohm. The transconductor was also too narrow. Fix: a 16 by 0.5 um diode, 0.5 um bleeders, a wider transconductor and new load values.
@@ -120,11 +126,116 @@ Cuts painted the size of their metal
 The layout costs 0.6 dB of S11 in the chain
   Cause: the drawn cell adds 943 fF of wiring capacitance, spread over X, Y, GATE_M2, GATE_M3 and OUT, with no net dominant. Each costs 0.2 to 0.4 dB of gain, and S11 goes from -10.39 dB on the schematic to -9.83 dB extracted at tt. Turning CINPUT or CGATE3 did not help. Not fixed: every corner keeps more than 2.5 dB of margin.
 
-One-finger instances read S11 1.4 dB worse than merged ones
-  Cause: signoff's own extraction writes each finger as an instance of ng=1, and the kit's model adds its fringe and junction terms per instance, so with the same 943 fF of wiring lna_match reads -8.30 dB at ff_hot against -9.69 dB with fingers merged. The merged extraction models the fingers as the schematic does, and the drawn cells are signed off on it.
+The merged extraction read a third of the device capacitance low
+  Cause: ``layout/extract.tcl`` wrote ``pre_layout=0`` on each merged device. With it the kit's model shortens the overlap length from 29.4 to 20.4 nm and expects the extractor to add the gate-to-contact fringe, which Magic's capacitance extraction adds only at 0.04 to 0.07 fF/um. M1's gate capacitance fell from 187 to 124 fF and M2's from 234 to 162 fF, so lna_match read -9.69 dB at ff_hot against -8.23 dB finger by finger, and the signed-off extraction read better than the schematic. This note first blamed per-finger model terms, which was wrong: the one per-instance term of sg13_lv is ``cfrw = 2e-16/ng``, and PSP scales junction areas and perimeters by NF itself. Fix: the merged extraction writes ``pre_layout=1``, as the schematic does, and the drawn cells are signed off on signoff's own RC extraction.
 
 Longer LNA mirrors slowed the wake-up
   Cause: 1 um PMOS mirrors would raise the IBIAS gate capacitance 13 times and delay the LNA's settling by 74 ns at ss_cold. Fix: 0.6 um, which takes M2's own share of its supply sensitivity from 12% to 9.5% at ss_cold.
+
+The LNA's ground and supply were drawn as signal wiring
+  Cause: all 9.6 mA of the LNA reached one VSS pin through Metal1 0.6 um wide (16 mA/um against the kit's 1 mA/um for 11 years at 105 C), M2's source current passed 4 Via1 and 4 Via2 cuts, RLOAD's VDD ran 150 um of 1.5 um Metal4, and each milliamp resistor was led out from one point of its head. On signoff's RC extraction M2's sources sat 20 mV above its reference's, RLOAD lost a quarter of its current, and the noise figure was 7.52 dB at tt and 8.35 dB at ss_hot. The capacitance-only extraction that signed the cell off could not see it. Fix: each branch current was taken from an operating point at the five corners, and every wire, contact and via was sized for ff_hot, where the currents are highest. The ground points of M2, RDEGEN and RRETURN rise to one TopMetal1 plate with a VSS pin at each, each reference sits on its own device's ground, the substrate tie rails carry no supply current, VDD runs on TopMetal1 with a tab over RLOAD, and resistor heads leave through a row of Via2 along their width. Supply and ground wiring now moves the noise figure by 0.07 dB at tt (``signoff sim signoff/ortal_rc.toml noise``, with the wire resistances of VSS and VDD shorted in a scratch copy). The branches at ff_hot, from the built GDS:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Branch
+       - Current (mA)
+       - Widest load on the wire
+       - Cuts
+       - Worst use of the limit
+     * - VSS, M2's 23 source fingers
+       - 0.47 each
+       - Metal2 finger, 0.20 um
+       - 11 contacts, 9 Via1, 4 Via2 a finger
+       - 0.61 (contacts)
+     * - VSS, M2's source strap to TopMetal1, with MREFERENCE2
+       - 10.9
+       - Metal3 and Metal4 1.6 um, Metal5 6.9 and 11.1 um
+       - 162 Via3, 111 Via4, 19 TopVia1
+       - 0.58 (Metal3 and Metal4)
+     * - VSS, RDEGEN's foot with RREFERENCE3
+       - 2.81
+       - Metal3 and Metal4 plate 20.2 by 2.8 um
+       - 60 contacts, 48 Via1, 48 Via2, 252 Via3, 198 Via4, 32 TopVia1
+       - 0.15
+     * - VSS, RRETURN's foot with RREPLICA
+       - 1.66
+       - Metal3 plate 5.0 by 6.0 um
+       - 15 contacts, 9 Via1, 9 Via2, 90 Via3, 90 Via4, 20 TopVia1
+       - 0.43 (Via1, Via2)
+     * - VSS, TopMetal1 plate joining the three
+       - 15.4
+       - 62 by 20 um
+       -
+       - 0.05
+     * - VDD, RLOAD's foot
+       - 13.3
+       - Metal3 to Metal5 plate 20 by 4.0 um, TopMetal1 tab 21 um
+       - 62 contacts, 48 Via1, 48 Via2, 336 Via3, 336 Via4, 92 TopVia1
+       - 0.72 (contacts)
+     * - VDD, R1's top
+       - 1.57
+       - Metal3 7.1 by 3.6 um, TopMetal1 riser 2.2 um
+       - 15 contacts, 9 Via1, 9 Via2, 78 Via3, 78 Via4, 12 TopVia1
+       - 0.43 (Via1, Via2)
+     * - VDD, PMOS mirror sources
+       - 0.52
+       - Metal3 bar 1.5 um, Metal4 rail 1.5 um, TopMetal1 strap 3.2 um
+       - 18 Via3, 1251 Via4, 202 TopVia1
+       - 0.17
+     * - OUT, M2's drain riser and bus to RLOAD
+       - 10.7
+       - Metal5 7.0 and 7.6 um
+       -
+       - 0.76
+     * - OUT, M3's drain riser
+       - 2.65
+       - Metal5 1.6 um
+       -
+       - 0.83
+
+  The switch carries no supply current. Its largest DC branch is the gate leakage through RGATERX, 51 nA at ff_hot, four orders of magnitude under one contact's 0.3 mA.
+
+The noise figure on RC extraction missed its margin
+  Cause: with the supply fixed, signoff's RC extraction of the switch and LNA still read 6.02 dB at tt and 6.85 dB at ss_hot (``signoff sim signoff/ortal_rc.toml noise``), against 4.33 and 5.05 dB with every cell on its schematic. Shorting one net's wire resistance at a time in a scratch copy put the loss in the signal nets: GATE_M2 0.32 dB, X 0.22, GATE_M3 0.10, GATE_M1 0.07 at tt, and the switch's wiring 0.32 dB. About 1 ohm in M2's gate or in series with X costs 0.3 dB, because the source's own noise at X is that of about 12 ohm. The kit's Magic extraction gives poly no sheet resistance, so the gate resistance was in the via stacks (9 ohm a Via2 to Via4 cut, 15 ohm a poly contact) and the narrow Metal5, not in the fingers. The noise budget at ss_hot on the schematic was source 0.36, M2 0.20, R_ret 0.11, R1 0.11, switch 0.08, RL 0.08, M3 0.04, M1 0.01 of the output noise. Fix, in four steps, each measured on RC extraction at tt and ss_hot:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Step
+       - tt (dB)
+       - ss_hot (dB)
+       - S11 at ss_cold (dB)
+     * - Supply and ground within the current limits
+       - 6.02
+       - 6.85
+       - -9.20
+     * - R_ret 1.5 times (220 to 320 ohm) with RREPLICA, R1 10% longer, which halves R_ret's share while the cancelling condition holds
+       - 5.68
+       - 6.52
+       - -8.59
+     * - M2's gate fed from both contact rows through a via plate, M1's and M3's gates on wide runs, X on a Metal5 plate over M1
+       - 5.20
+       - 6.05
+       -
+     * - The switch's ANT and RX bands on three metals, the LNA's OUT bus and IN bar widened
+       - 4.94
+       - 5.79
+       - -7.96
+
+  The worst corner is now 5.79 dB at ss_hot, under the 6 dB row at every corner but 0.29 dB short of the 0.5 dB margin, which stays in ``signoff/pending``. Lower series resistance in the switch and on X cost 0.6 dB of S11, because the input looks like 73 ohm in parallel with 0.84 pF at ss_cold, and the optimum for that capacitance lies near 42 ohm.
+
+The noise-figure stretch of 4.5 dB is out of reach
+  Cause: at ss_hot the devices sit at 358 K against the 290 K source, and even on the schematic the switch and LNA read 4.69 dB. Reaching 4.5 dB on RC extraction would need a fifth of the output noise removed, as much as M2's whole share. Three further changes were tried on the schematic at ss_hot and not built: R_ret twice its first value with R1 15% longer (4.51 dB, but M1's margin falls to 0.12 V at ff_hot and S11 by 0.5 dB), M2's current 28% higher with RLOAD 28% wider and R1 20% longer (4.56 dB, 2.3 mW more), and a series switch of 150 um against 100 um (4.46 dB, S11 0.6 dB worse, which would leave about 0.4 dB at ss_cold on RC extraction). None reaches 4.5 dB at ss_hot once the 1.1 dB that the layout adds is counted. Fix: none within the 24 mW row and the S11 row. The stretch row stays unmet and is listed in ``signoff/pending`` with its best figure.
+
+The N+ antenna diode crashed the RC extraction
+  Cause: GATE_M2 carries CGATE2's eight Metal5 bottom plates, a cumulative antenna ratio of about 292 against 200 on M2's gates (Ant.b, kit's antenna deck through ``make antenna``). Magic 8.3.629 segfaults in its resistance extraction on any cell that holds the kit's N+ ``dantenna``, found on a one-NMOS scratch cell too. Fix: the kit's P+ ``dpantenna`` (DGATE2, 0.45 by 0.45 um) from GATE_M2 to VDD, reverse biased by about 0.7 V, drawn in the schematic and the layout. It moves the noise figure by 0.003 dB. M3's gate sits near 195 of 200, so CGATE3 cannot grow without a second diode.
+
+A via row shorted X to GATE_M2
+  Cause: the Via4 row over M1's source strap ran under the new Metal5 riser of GATE_M2. The noise bench caught it (9.17 dB, gain 1.88 dB at tt), since LVS of a scratch build was not run first. Fix: a gap in the row where the riser crosses.
+
+A bus over M3's gate made the noise figure worse
+  Cause: GATE_M3 is more sensitive to capacitance than to resistance, and the bus added capacitance to OUT and to ground (0.01 dB worse, 0.2 dB less gain). Fix: a narrow run kept off the drain plate.
 
 T/R switch layout
 -----------------
@@ -141,8 +252,8 @@ The own extraction lost the resistors
 Magic hides Tcl errors
   Cause: it exits 0 after a Tcl error. Fix: the layout and extraction scripts catch their errors and exit 1, and make checks their outputs.
 
-A finger-by-finger netlist reads S11 0.6 dB worse
-  Cause: the kit adds its fringe term cfrw/ng once per finger when a device is split into ng=1 instances, 19 fF on the 100 um series device. Not a fault of the layout. The merged extraction carries it once, as the schematic does.
+A finger-by-finger netlist read S11 0.6 dB worse
+  Cause: the merged extraction wrote ``pre_layout=0`` (see the LNA layout notes), not a per-finger term of the model. Fix: ``pre_layout=1``.
 
 Model and datasheet benches
 ---------------------------

@@ -37,9 +37,10 @@ save v(ifp) v(ifn)
 * POWER STEPS
 * Each step is one IF period from the operating point, as in the model
 * bench's gain run, so every gain carries the same start-up loss of the IF
-* pole. The steps stop at -12.5 dBm, near the top of the mixer's fitted range
-* (200 mV at LNA_OUT), since the cubic fits do not hold beyond.
-foreach tone_dbm -50 -47.5 -45 -42.5 -40 -37.5 -35 -32.5 -30 -27.5 -25 -22.5 -20 -17.5 -15 -12.5
+* pole. The steps stop at -17.5 dBm, where LNA_OUT is near the top of the
+* mixer's fitted range (about 130 mV at tt), since the cubic fits do not hold
+* beyond.
+foreach tone_dbm -50 -47.5 -45 -42.5 -40 -37.5 -35 -32.5 -30 -27.5 -25 -22.5 -20 -17.5
   let emf = sqrt(8 * 50 * 10^(($tone_dbm - 30) / 10))
   alter @vtone[sin] = [ 0 $&emf 2.442e9 ]
   tran 5p 500n 0 5p
