@@ -83,12 +83,13 @@ crossings: netlist cosim
 # RECEIVE ON RC EXTRACTION
 # The switch and LNA finger by finger with wire resistance make a receive run
 # cost well over 20 CPU minutes, so it runs outside CI, at tt and ss_cold side
-# by side, and the README records its gain beside the merged extraction's.
+# by side in folders of their own, and the README records its gain beside
+# the merged extraction's.
 .PHONY: receive-rc
 receive-rc: netlist cosim layout
 	@mkdir -p build/receive-rc
-	signoff sim signoff/ortal_rc.toml receive --corner tt > build/receive-rc/tt.log 2>&1 & \
-	signoff sim signoff/ortal_rc.toml receive --corner ss_cold > build/receive-rc/ss_cold.log 2>&1; \
+	signoff sim signoff/ortal_rc.toml receive --corner tt --out build/receive-rc/tt > build/receive-rc/tt.log 2>&1 & \
+	signoff sim signoff/ortal_rc.toml receive --corner ss_cold --out build/receive-rc/ss_cold > build/receive-rc/ss_cold.log 2>&1; \
 	status=$$?; wait $$! || status=1; \
 	grep -h '^receive' build/receive-rc/tt.log build/receive-rc/ss_cold.log; exit $$status
 
