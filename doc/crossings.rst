@@ -35,7 +35,7 @@ The locked corners pair the slow process with 1.08 V and the fast process with 1
 Results
 -------
 
-These come from ``make crossings`` on commit b423f1e (2026-12-25), every cell on the schematic, since the headroom and noise-share benches read devices by their schematic names. The drawn LNA's extraction raises S11 by about 0.6 dB and the noise figure by about 0.1 dB against these, as at tt in the chain (-10.39 dB on the schematic against -9.83 dB extracted). Every bench gave its figures at every crossing, and every figure meets its row's limit.
+These come from ``make crossings`` on the sources of commit 8fa9ba2 (2026-12-25), every cell on the schematic, since the headroom and noise-share benches read devices by their schematic names. Against these the drawn switch and LNA cost 1.8 dB of S11 and 0.5 dB of noise figure with their merged extraction, and 1.0 dB of noise figure on signoff's RC extraction, at tt (see the README). Every bench gave its figures at every crossing, and every figure meets its row's limit.
 
 .. list-table::
    :header-rows: 1
@@ -49,52 +49,52 @@ These come from ``make crossings`` on commit b423f1e (2026-12-25), every cell on
      - Conversion gain (dB)
      - Active power (mW)
    * - tt
-     - -10.39
-     - 4.33
-     - 10.28
+     - -9.73
+     - 3.98
+     - 10.65
      - 1, 1, 1
      - 0.844
-     - 18.54
-     - 18.36
+     - 18.92
+     - 18.52
    * - slow_cold_high
-     - -10.42
-     - 3.68
-     - 10.51
+     - -9.82
+     - 3.36
+     - 10.95
      - 1, 1, 1
-     - 0.844
-     - 18.63
-     - 14.03
+     - 0.941
+     - 19.20
+     - 14.72
    * - fast_hot_low
-     - -10.14
-     - 4.86
-     - 10.21
+     - -9.40
+     - 4.55
+     - 10.45
      - 1, 1, 1
-     - 0.844
-     - 18.79
-     - 17.81
+     - 0.878
+     - 18.89
+     - 17.13
    * - slow_hot_fast_passives
-     - -10.77
-     - 5.20
-     - 9.34
+     - -10.02
+     - 4.78
+     - 9.77
      - 1, 1, 1
      - 0.844
-     - 17.65
-     - 21.39
+     - 18.11
+     - 21.46
    * - fast_cold_slow_passives
-     - -10.24
-     - 3.63
-     - 10.56
+     - -9.62
+     - 3.34
+     - 10.87
      - 1, 1, 1
-     - 0.844
-     - 18.56
-     - 14.98
+     - 0.926
+     - 18.91
+     - 15.38
 
-Sleep current at fast_hot_low is 1.63 uA. At slow_hot_fast_passives the block currents are highest (LNA 12.8 mA, LO buffer 3.8 mA) and the mixer settles 0.62 us after ENABLE, so the margin to ready grows there.
+Sleep current at fast_hot_low is 1.52 uA. At the cold crossings the mixer now settles after READY, at 0.941 us (slow_cold_high) and 0.926 us (fast_cold_slow_passives) for the later ENABLE phase, where it settled before READY in the earlier release. The bias core's mirror was widened to W/L 128 in between for the headroom of its cascodes, and the cause of the slower settling was not isolated further. Both stay under the 1 us stretch.
 
 Headroom
 --------
 
-Drain-source voltage above saturation at the operating point, from the rows of signoff/ortal_crossings.toml in the same commit (schematic). Each is the least over tt and the four crossings.
+Drain-source voltage above saturation at the operating point, from the rows of signoff/ortal_crossings.toml in a ``signoff run`` of the same sources (schematic). Each is the least over tt and the four crossings.
 
 .. list-table::
    :header-rows: 1
@@ -103,28 +103,34 @@ Drain-source voltage above saturation at the operating point, from the rows of s
      - Least margin (V)
      - Where
    * - LNA common-gate device M1
-     - 0.287
-     - fast_hot_low
+     - 0.192
+     - slow_hot_fast_passives
    * - LNA M2
-     - 0.293
+     - 0.289
      - slow_hot_fast_passives
    * - LNA M3
-     - 0.281
+     - 0.278
      - slow_hot_fast_passives
    * - Mixer transconductor
-     - 0.070
+     - 0.068
      - slow_hot_fast_passives
    * - LO buffer tail
-     - 0.041
+     - 0.057
      - slow_hot_fast_passives
    * - Bias M11
-     - 0.039
+     - 0.148
      - slow_hot_fast_passives
    * - Bias M14
-     - 0.068
-     - slow_cold_high
+     - 0.036
+     - fast_cold_slow_passives
    * - Bias unit devices
-     - 0.050
-     - slow_cold_high
+     - 0.030
+     - fast_cold_slow_passives
+   * - Bias cascode M12
+     - 0.013
+     - fast_hot_low
+   * - Bias cascode M32
+     - 0.018
+     - slow_hot_fast_passives
 
-Before the repairs of this release the LO tail had -3 mV and bias M14 -30 mV at slow_hot_fast_passives, and the bias units -7 mV at ss_cold (see the failure notes).
+M1's margin fell from 0.287 V when R_ret grew from 220 to 320 ohm for noise. Bias M12 and M32 were out of saturation at tt and at three crossings before the bias core was resized, and the LO buffer's input feed at six of nine corners before it became a resistor (see the failure notes).

@@ -71,24 +71,24 @@ set conductance [expr {1.0 / $branch}]
 foreach {part value} [concat $switch_shunts $lna_shunts] {
   set conductance [expr {$conductance + 1.0 / $value}]
 }
-set expected(source) [expr {50.0 / $branch / $branch / $conductance}]
-set expected(switch) 0.0
+set expected_share(source) [expr {50.0 / $branch / $branch / $conductance}]
+set expected_share(switch) 0.0
 foreach {part value} $series_parts {
-  set expected(switch) [expr {$expected(switch) + $value / $branch / $branch / $conductance}]
+  set expected_share(switch) [expr {$expected_share(switch) + $value / $branch / $branch / $conductance}]
 }
 foreach {part value} $switch_shunts {
-  set expected(switch) [expr {$expected(switch) + 1.0 / $value / $conductance}]
+  set expected_share(switch) [expr {$expected_share(switch) + 1.0 / $value / $conductance}]
 }
 foreach {name part} {m1 xm1 m2 xm2 r_ret xrreturn rl xrload r1 xr1 m3 xm3} {
-  set expected($name) [expr {1.0 / [dict get [string map {.nsg13_lv_nmos "" .nr1 ""} $lna_shunts] $part] / $conductance}]
+  set expected_share($name) [expr {1.0 / [dict get [string map {.nsg13_lv_nmos "" .nr1 ""} $lna_shunts] $part] / $conductance}]
 }
 
 set output [run_kit_ngspice noise_shares_stub [shares_stub_deck]]
 set total 0.0
 foreach name {source m1 m2 r_ret rl r1 m3 switch} {
   set share [figure $output share_$name]
-  check noise_shares_$name [near $share $expected($name) [expr {0.002 * $expected($name)}]] \
-    "share_$name=$share (expected [format %.5f $expected($name)])"
+  check noise_shares_$name [near $share $expected_share($name) [expr {0.002 * $expected_share($name)}]] \
+    "share_$name=$share (expected [format %.5f $expected_share($name)])"
   if {$share ne ""} {
     set total [expr {$total + $share}]
   }
