@@ -3,7 +3,7 @@ Ortal receive front end
 
 Ortal is a duty-cycled 2.4 GHz receive front end in IHP SG13G2, built from 1.2 V sg13_lv MOS only. The antenna passes a series-shunt T/R switch into an inductorless noise-cancelling LNA, and a single-balanced active mixer turns a 2.442 GHz tone into a 2 MHz low IF on resistor-capacitor loads. A CML buffer squares up the 2.440 GHz LO, and a beta-multiplier bias with a start-up circuit and a fast-charge switch feeds every block. A SystemVerilog sequencer on a 32 MHz clock wakes the blocks in order, from sleep to full bias in 0.844 us.
 
-We give every figure with its source. "Extracted" means the switch and the LNA from their drawn layouts (capacitance only, fingers merged) with the mixer, LO buffer and bias on their schematics, "schematic" means every cell on its schematic, and "model" means the Verilog-A model with the parameters fitted at the same corner. All schematics carry the kit's junction areas and estimated wire loads between the blocks.
+We give every figure with its source. "Extracted" means the switch and the LNA from their drawn layouts, extracted with capacitance only and each device's fingers merged (``layout/extract.tcl``), with the mixer, LO buffer and bias on their schematics. "RC extracted" means the switch and the LNA from signoff's own extraction with wire resistance, finger by finger, and the rest on their schematics. "Schematic" means every cell on its schematic, and "model" means the Verilog-A model with the parameters fitted at the same corner. All schematics carry the kit's junction areas and estimated wire loads between the blocks.
 
 Ports
 -----
@@ -99,62 +99,78 @@ Results
    * - Wake-up, ENABLE to ready (us)
      - 2 or less
      - 0.844
-     - 0.844
-     - 0.844
+     - 0.948
+     - 0.893
      - 0.844
      - 0.844
      - extracted
    * - Clean wake-up after an abort (us)
      - 2 or less
      - 0.844
-     - 0.844
-     - 0.844
+     - 0.948
+     - 0.893
      - 0.844
      - 0.844
      - extracted
    * - Conversion gain, antenna to IF (dB)
      - 10 or more
-     - 18.18
-     - 16.55
-     - 18.18
-     - 17.61
-     - 19.07
+     - 17.10
+     - 15.56
+     - 16.95
+     - 16.77
+     - 17.95
      - extracted
    * - S11, 2.40 to 2.48 GHz (dB)
      - -7 or less
-     - -9.83
-     - -9.48
-     - -9.79
-     - -9.96
-     - -9.89
+     - -7.90
+     - -7.72
+     - -8.05
+     - -7.90
+     - -7.94
      - extracted
+   * - S11, switch and LNA on RC extraction (dB)
+     - -7 or less
+     - -8.25
+     - -7.96
+     - -8.35
+     - -8.29
+     - -8.46
+     - RC extracted
    * - Noise figure, switch and LNA at 2.44 GHz (dB)
      - 6 or less
-     - 4.47
-     - 4.18
-     - 5.23
-     - 3.77
-     - 4.82
+     - 4.45
+     - 4.19
+     - 5.27
+     - 3.70
+     - 4.75
      - extracted
+   * - Noise figure, switch and LNA on RC extraction (dB)
+     - 6 or less
+     - 4.94
+     - 4.62
+     - 5.79
+     - 4.13
+     - 5.29
+     - RC extracted
    * - IIP3 of the chain (dBm)
      - -16 or more
-     - -6.47
-     - -6.81
-     - -6.29
-     - -6.99
-     - -6.22
+     - -5.12
+     - -6.75
+     - -4.74
+     - -6.08
+     - -4.64
      - model
    * - Model gain against transistors (dB)
      - 1 or less
-     - 0.19
-     - 0.47
+     - 0.18
+     - 0.24
+     - 0.17
+     - 0.22
      - 0.14
-     - 0.26
-     - 0.08
      - model and extracted
    * - Active power (mW)
      - 24 or less at tt
-     - 18.36
+     - 18.52
      -
      -
      -
@@ -166,15 +182,15 @@ Results
      -
      -
      -
-     - 1.83
+     - 1.73
      - extracted
    * - Current after an abort, before the next wake-up (uA)
      - 10 or less
-     - 0.035
-     - 0.006
-     - 0.070
-     - 0.014
-     - 1.83
+     - 0.033
+     - 0.008
+     - 0.056
+     - 0.018
+     - 1.73
      - extracted
    * - Bias start-up after a slow ramp, against the pinned copy
      - 0.98 to 1.02
@@ -185,14 +201,14 @@ Results
      - 1.00
      - extracted
 
-The sequencer's rows have no corner. Its self-checking bench reports 0 failed checks, its reset test 0 unknown outputs, and its OpenROAD flow 0 routing violations with a worst setup slack of 14.16 ns and a worst hold slack of 0.122 ns over the slow and fast corners with a 5% derate, on a 31.25 ns clock. Every figure on this page comes from ``.ci/run`` on a clean clone of commit cd25ccf (2026-12-25) unless it names another run. The mismatch runs at tt (10 fixed-seed samples, extracted) give an S11 no worse than -9.73 dB and a noise figure of 4.70 dB at the mean plus three sigma.
+The sequencer's rows have no corner. Its self-checking bench reports 0 failed checks, its reset test 0 unknown outputs, and its OpenROAD flow 0 routing violations with a worst setup slack of 14.16 ns and a worst hold slack of 0.122 ns over the slow and fast corners with a 5% derate, on a 31.25 ns clock. Every figure on this page comes from ``.ci/run`` on a clean clone of commit efc73a2 (2026-12-25) unless it names another run. The mismatch runs at tt (10 fixed-seed samples, extracted) give an S11 no worse than -7.80 dB and a noise figure of 4.70 dB at the mean plus three sigma. The noise figure misses the 4.5 dB stretch at ss_hot and ff_hot, and on RC extraction it keeps 0.21 dB to the 6 dB row at ss_hot, short of the 0.5 dB that we aim for (see the failure notes).
 
 Conversion gain is the 2 MHz component of the differential IF voltage over one IF period from the operating point, against half the EMF of the 50 ohm antenna source. The noise figure uses the IEEE definition with the source at 290 K. Wake-up runs from the rise of ENABLE until READY is high and every block's supply current stays within 2% of its operating point, for the worse of two ENABLE phases against the clock.
 
 Curves
 ------
 
-Each curve is drawn by ``doc/plots/plots.tcl`` (``make plots``), which runs its own decks at tt on the header and netlists of the model bench's run at tt.
+Each curve is drawn by ``doc/plots/plots.tcl`` (``make plots`` on commit 8fa9ba2), which runs its own decks at tt on the header and netlists of the model bench's run at tt.
 
 .. figure:: plots/s11_nf.png
 
@@ -200,7 +216,7 @@ Each curve is drawn by ``doc/plots/plots.tcl`` (``make plots``), which runs its 
 
 .. figure:: plots/gain_compression.png
 
-   Conversion gain against available input power, model, with the parameters fitted by the model bench at tt. The steps stop at -12.5 dBm, near the top of the mixer's fitted range.
+   Conversion gain against available input power, model, with the parameters fitted by the model bench at tt. The steps stop at -17.5 dBm, where LNA_OUT nears the top of the mixer's fitted range (about 130 mV at tt).
 
 .. figure:: plots/wakeup_currents.png
 
@@ -209,7 +225,7 @@ Each curve is drawn by ``doc/plots/plots.tcl`` (``make plots``), which runs its 
 Noise
 -----
 
-The noise-figure row covers the switch and the LNA, where the cancelling of the common-gate device works. At tt their noise figure is 4.47 dB, and the common-gate device keeps at most 1.9% of the LNA's output noise at tt and the four crossings (schematic, ``noise_shares``). The source and the main devices share the LNA's output noise as below, on the schematic at tt.
+The noise-figure row covers the switch and the LNA, where the cancelling of the common-gate device works. At tt their noise figure is 4.45 dB extracted and 4.94 dB on RC extraction, and the common-gate device keeps at most 2.1% of the LNA's output noise at tt and the four crossings (schematic, ``noise_shares``). The source and the main devices share the LNA's output noise as below, on the schematic at tt.
 
 .. list-table::
    :header-rows: 1
@@ -221,15 +237,15 @@ The noise-figure row covers the switch and the LNA, where the cancelling of the 
      - RL
      - switch
      - M3
-   * - 0.38
-     - 0.20
-     - 0.11
-     - 0.11
+   * - 0.41
+     - 0.19
      - 0.08
-     - 0.06
+     - 0.11
+     - 0.07
+     - 0.07
      - 0.03
 
-The mixer is a clocked circuit, and ngspice has no periodic noise analysis, so the chain's noise figure is an estimate from .noise. The ``chain_noise`` bench holds the mixer's switches static (one fully on, the other off) and runs .noise at LNA_OUT and at the IF pair. A hard-switched LO passes the wanted sideband at 2/pi of the static gain, while the mixer's own wideband noise reaches the IF at about its static level, so the mixer's added noise factor is scaled by (pi/2)^2 against the front end's. The image sideband's noise is not counted, so the estimate is double-sideband. A single-sideband figure would be about 3 dB higher.
+The mixer is a clocked circuit, and ngspice has no periodic noise analysis, so the chain's noise figure is an estimate from .noise. The ``chain_noise`` bench holds the mixer's switches static (one fully on, the other off) and runs .noise at LNA_OUT and at the IF pair. A hard-switched LO passes the wanted sideband at 2/pi of the static gain, while the mixer's own wideband noise reaches the IF at about its static level, so the mixer's added noise factor is scaled by (pi/2)^2 against the front end's. The image sideband's noise is not counted, so the estimate is double-sideband. A single-sideband figure would be about 3 dB higher. The bench drives the mixer's LOP and LON from ideal DC sources and leaves the LO buffer's outputs open, since the buffer's inputs are AC-coupled and a static input cannot steer it, so the buffer's output impedance and noise are not in the estimate.
 
 .. list-table::
    :header-rows: 1
@@ -237,54 +253,63 @@ The mixer is a clocked circuit, and ngspice has no periodic noise analysis, so t
    * - Line (extracted, tt)
      - Noise factor added at the antenna
    * - Switch and LNA
-     - 1.80 (4.47 dB)
+     - 1.79 (4.45 dB)
    * - Mixer, static, in all
-     - 2.40
+     - 3.10
    * - of which the PMOS bleeder
-     - 0.87
+     - 1.12
    * - of which the transconductor
-     - 0.34
+     - 0.45
    * - of which its degeneration
-     - 0.46
+     - 0.59
    * - of which the IF loads
-     - 0.42
+     - 0.55
    * - Chain, switches static
-     - 7.16 dB
+     - 7.70 dB
    * - Chain, double-sideband estimate
-     - 9.40 dB
+     - 10.18 dB
    * - Chain, without the bleeder's noise
-     - 8.18 dB
+     - 8.84 dB
 
-The bleeder carries part of the switch current past the IF loads so that the stack fits at ss_hot, and its channel noise enters the common node like the signal. Source degeneration of the bleeder (about 80 ohm and 0.1 V) would cut its noise current by about 40%, which we leave for a later revision, since no row of the chain moves. These figures come from ``make datasheet-figures`` at tt, run on the sources of commit 248f399.
+The bleeder carries part of the switch current past the IF loads so that the stack fits at ss_hot, and its channel noise enters the common node like the signal. Source degeneration of the bleeder (about 80 ohm and 0.1 V) would cut its noise current by about 40%, which we leave for a later revision, since no row of the chain moves. These figures come from ``make datasheet-figures`` at tt, run on the sources of commit efc73a2. The mixer's lines grew against the earlier release because the switch and LNA now give 1.1 dB less gain ahead of the mixer (8.79 dB at tt on the merged extraction with ``pre_layout=1``, against about 9.9 dB before).
 
 Linearity
 ---------
 
-The chain's IIP3 is judged on the model. The model bench fits a gain and a third-order coefficient to each block from single-tone compression runs at the corner: the switch and the LNA with the LO static, stepped from -40 to -10 dBm, and the mixer with its LO buffer running, fed through the LNA's load resistor and biased by ``ortal_bias``, stepped from 30 to 200 mV. At tt the fits of the CI run are:
+The chain's IIP3 is judged on the model. The model bench fits a gain and a third-order coefficient to each stage from single-tone compression runs at the corner. The switch and the LNA run with the LO static, at -40, -20, -17 and -15 dBm, and the mixer with its LO buffer running, fed through the LNA's load resistor and biased by ``ortal_bias``, at 30 and 60 mV of source EMF. Each run then adds one top step where the cubic through its lower steps predicts 0.5 dB of compression (the LNA's for the RF run, the mixer's for its own), so that no fit reaches into hard compression, and the bench fails if the lower steps are already past 0.5 dB. The first stage is split in two, so that the switch's fit is the switch alone. At tt the fits of the CI run are:
 
 .. list-table::
    :header-rows: 1
 
-   * - Block
+   * - Stage
      - Gain
      - Third-order coefficient
      - IIP3 at its own input
-   * - Switch (ANT node to RX)
-     - -0.68 dB
-     - +4.66 /V^2 (slight expansion)
-     - none
+     - Compression at the top step
+   * - Input (half the source EMF to the ANT node, the switch and LNA loading the source)
+     - +0.20 dB
+     - +4.00 /V^2 (expansion)
+     - 584 mV peak
+     - -0.15 dB
+   * - Switch (ANT to RX)
+     - -0.92 dB
+     - +0.88 /V^2
+     - 1,167 mV peak
+     - -0.04 dB
    * - LNA (RX to LNA_OUT)
-     - 10.44 dB
-     - -36.8 /V^2
-     - 347 mV peak
+     - 9.42 dB
+     - -32.5 /V^2
+     - 348 mV peak
+     - 0.44 dB
    * - Mixer with LO buffer (LNA_OUT to IF)
-     - 8.42 dB
-     - -15.1 /V^2
-     - 482 mV peak
+     - 8.39 dB
+     - -13.9 /V^2
+     - 503 mV peak
+     - 0.54 dB
 
-The cascade of the three fits gives -7.1 dBm, and the model's two-tone run at 2.442 and 2.443 GHz gives -6.5 dBm at tt, against the -16 dBm row. Over the corners the chain's IIP3 lies between -6.99 dBm (ff_cold) and -6.22 dBm (ff_hot). Referred to the ANT node, the mixer's 482 mV is 157 mV and the LNA's 347 mV is 376 mV, so the mixer limits the chain. Its switches carry only the current that the bleeder leaves, and the RF current's trough clips first.
+The RF run's top step is -12.07 dBm and the mixer's 132 mV of source EMF. The input stage's slight expansion is the LNA's input impedance rising with level, and the switch alone is nearly linear. The cascade of the fits gives -6.0 dBm, and the model's two-tone run at 2.442 and 2.443 GHz gives -5.1 dBm at tt, against the -16 dBm row. Over the corners the chain's IIP3 lies between -6.75 dBm (ss_cold) and -4.64 dBm (ff_hot). Referred to the ANT node, the mixer's 503 mV is 189 mV and the LNA's 348 mV is 387 mV, so the mixer limits the chain. Its switches carry only the current that the bleeder leaves, and the RF current's trough clips first. The LNA's a3 still depends on how far its steps reach, because the LNA has a strong fifth-order term: with the top step at 0.16, 0.25 and 0.44 dB of compression a3 is -49.5, -46.3 and -37.2 /V^2 (the model bench at tt on commit f0b0e79, before the LNA and bias changes of this release), and a fifth-order fit over the five steps gives -51.7 /V^2. No row moves with it.
 
-The switch alone, extracted, with RX and TX in 50 ohm, compresses as below (``switch_compression``, ``make datasheet-figures`` on the sources of commit 248f399). It loses 1 dB near +8.5 dBm at ss_hot and near +10 dBm at tt, once the transmit arm's series device, whose gate sits at VSS, conducts on the negative swing of ANT. No receive row needs more, and a transmit path on the same switch needs biased or stacked arms.
+The switch alone, on RC extraction, with RX and TX in 50 ohm, compresses as below (``switch_compression``, ``make datasheet-figures`` on the sources of commit efc73a2). It loses 1 dB near +9 dBm at ss_hot and near +10.5 dBm at tt, once the transmit arm's series device, whose gate sits at VSS, conducts on the negative swing of ANT. No receive row needs more, and a transmit path on the same switch needs biased or stacked arms.
 
 .. list-table::
    :header-rows: 1
@@ -296,50 +321,51 @@ The switch alone, extracted, with RX and TX in 50 ohm, compresses as below (``sw
      - ff_cold
      - ff_hot
    * - 0 dBm
-     - 0.03 dB
+     - 0.02 dB
      - 0.07 dB
      - 0.06 dB
      - 0.01 dB
-     - 0.02 dB
+     - 0.01 dB
    * - +8 dBm
-     - 0.41 dB
-     - 0.77 dB
-     - 0.82 dB
-     - 0.26 dB
-     - 0.40 dB
+     - 0.35 dB
+     - 0.67 dB
+     - 0.73 dB
+     - 0.22 dB
+     - 0.36 dB
    * - +10 dBm
-     - 0.96 dB
-     - 1.27 dB
-     - 1.67 dB
-     - 0.58 dB
-     - 0.91 dB
+     - 0.87 dB
+     - 1.14 dB
+     - 1.54 dB
+     - 0.51 dB
+     - 0.86 dB
    * - +12 dBm
-     - 1.99 dB
-     - 2.25 dB
-     - 2.85 dB
-     - 1.33 dB
-     - 1.82 dB
+     - 1.84 dB
+     - 2.08 dB
+     - 2.66 dB
+     - 1.22 dB
+     - 1.72 dB
 
-Compression is taken against the -10 dBm step, where the switch's loss is 0.66 dB at tt and 0.86 dB at ss_hot.
+Compression is taken against the -10 dBm step, where the switch's loss is 0.78 dB at tt and 0.98 dB at ss_hot.
 
 Power, sleep and wake-up energy
 -------------------------------
 
-At tt the receiver draws 18.4 mW from its four supplies, most of it in the LNA (about 10 mA), with the LO buffer near 2.8 mA, the mixer near 2 mA and the bias near 60 uA (``wakeup_currents.png``). In sleep every block gates its mirror and pulls its gates to the off rail, so only leakage is left, 1.83 uA at ff_hot, the worst corner, which is 2.2 uW.
+At tt the receiver draws 18.5 mW from its four supplies, averaged over the receive bench's IF period with the LO running: the LNA 9.91 mA, the LO buffer 3.37 mA, the mixer 2.08 mA and the bias 61 uA (``wakeup_currents.png`` shows the same currents through a wake-up). In sleep every block gates its mirror and pulls its gates to the off rail, so only leakage is left, 1.73 uA at ff_hot, the worst corner, which is 2.3 uW at its 1.32 V.
 
-A wake-up from the rise of ENABLE to READY costs 5.6 nJ of analog supply energy at tt (``make plots`` on commit 3fd442f, extracted), about the energy of 0.30 us of reception, since the LNA, mixer and LO buffer only turn on in the last 0.4 us. A receiver that wakes every millisecond and listens for 10 us draws about 0.19 mW on average at tt, of which the wake-ups are 3%.
+A wake-up from the rise of ENABLE to READY costs 5.8 nJ of analog supply energy at tt (``make plots`` on commit 8fa9ba2, extracted), about the energy of 0.31 us of reception, since the LNA, mixer and LO buffer only turn on in the last 0.4 us. A receiver that wakes every millisecond and listens for 10 us draws about 0.19 mW on average at tt, of which the wake-ups are 3%.
 
 Verilog-A model
 ---------------
 
-``model/ortal_rx.va`` (module ``ortal_rx_model``) is compiled by OpenVAF (``make model``). It has the ports ANT, LOP, LON, IFP and IFN, and it models the chain as three memoryless cubic stages, an LO limiter and the IF pole:
+``model/ortal_rx.va`` (module ``ortal_rx_model``) is compiled by OpenVAF (``make model``). It has the ports ANT, LOP, LON, IFP and IFN, and it models the chain as four memoryless cubic stages, an LO limiter and the IF pole:
 
-* ANT is a resistor ``rin`` to ground, so a 50 ohm source sets the ANT node at half its EMF.
+* ANT is a resistor ``rin`` to ground, so a 50 ohm source sets the port at half its EMF, v_source.
+* v_ant = a1 v_source + a3 v_source^3 for the input stage, which gives the chip's ANT node as the switch and LNA load the source.
 * v_rx = a1 v_ant + a3 v_ant^3 for the switch, and the same form for the LNA and for the mixer's RF input.
 * The mixer's output is pi/2 times its polynomial times tanh(V(LOP, LON)/``lo_knee``), so a square LO gives the fitted conversion at the difference frequency.
 * The IF difference passes one pole at ``if_pole`` (33 MHz, the mixer's 480 ohm loads with 9 pF and the next stage's 1 pF), whose loss at 2 MHz is given back because the mixer fit already holds it, and sits on the common mode ``if_cm``.
 
-The model is continuous-time only and has no noise, no frequency dependence at RF, no supply or enable pins and no wake-up. It is fitted at one corner at a time, and its parameters for a corner are written by the model bench into ``params.spice`` in its run folder. Its conversion gain matches the transistor chain within 0.19 dB at tt, and the results table gives every corner.
+The model is continuous-time only and has no noise, no frequency dependence at RF, no supply or enable pins and no wake-up. It is fitted at one corner at a time, and its parameters for a corner are written by the model bench into ``params.spice`` in its run folder. Its conversion gain matches the transistor chain within 0.18 dB at tt and 0.24 dB at ss_cold, and the results table gives every corner.
 
 Sequencer
 ---------
@@ -388,16 +414,16 @@ Changes from the 2.5 V noise-cancelling LNA
 The LNA follows the noise-cancelling LNA of Bruccoleri, Klumperink and Nauta (IEEE JSSC, 2004, 0.25 um CMOS at 2.5 V) in the common-gate input form of Blaakmeer et al. (IEEE JSSC, 2008). The common-gate device M1 sets the match, and the common-source device M2 and the cancelling device M3 sum their drain currents in one load, so M1's channel noise cancels at the output when gm2 (Rs_eff || R_ret) = gm3 R1.
 
 Headroom
-  At 1.2 V nothing is stacked above a signal device but its load resistor. M1's branch carries V_X + I1 R1 of about 0.5 V at tt (R_ret 220 ohm, V_X 0.22 V, R1 300 ohm), so that it still fits with the constant-gm bias's larger I R drops at ss_hot. M2's and M3's gates are AC-coupled (8 pF from X and 2 pF from Y), so each takes the bias it needs instead of sharing M1's DC levels, and the DC return at X is a resistor instead of a current source. R_ret's noise is not cancelled and takes 11% of the output noise.
+  At 1.2 V nothing is stacked above a signal device but its load resistor. M1's branch carries V_X + I1 R1 of about 0.63 V at tt (R_ret 320 ohm, V_X 0.31 V, R1 330 ohm), so that it still fits with the constant-gm bias's larger I R drops at ss_hot, with 0.19 V of margin on M1 at the worst crossing. M2's and M3's gates are AC-coupled (8 pF from X and 2 pF from Y), so each takes the bias it needs instead of sharing M1's DC levels, and the DC return at X is a resistor instead of a current source. R_ret's noise is not cancelled, so it was raised from 220 to 320 ohm, which cut its share of the output noise from 11% to 8% at tt and cost about 0.7 dB of S11.
 
 Loads
-  The output load RL is 54 ohm, at its headroom limit with 8.6 mA and a 0.47 V drop, and the LNA drives the mixer's transconductor gate directly instead of a 50 ohm buffer. Its gain is 10.4 dB at tt, which leaves the chain about 19 dB, so the rest is spent on linearity. M3 is degenerated by 15 ohm because its gate sees about three times the swing at X at 2.44 GHz.
+  The output load RL is 54 ohm, at its headroom limit with 8.6 mA and a 0.47 V drop, and the LNA drives the mixer's transconductor gate directly instead of a 50 ohm buffer. Its gain is 9.4 dB at tt extracted (the model bench's fit), which leaves the chain 17.1 dB, so the rest is spent on linearity. M3 is degenerated by 15 ohm because its gate sees about three times the swing at X at 2.44 GHz.
 
 Bias
   Every current comes from the beta-multiplier through a diode-connected device in each block, and each gate is set by a replica (M1's by a 1/16 replica with 16 times R_ret). The constant-gm bias holds the transconductances over temperature and the gains are resistor ratios, so the gain tracks the resistor corner, at the cost of I R drops that move as 1/(mu R), 0.5 times typical at ss_cold and up to 1.8 times at the fast, hot, 1.08 V crossing. The mirrors are 0.6 um long, a balance between supply sensitivity and the wake-up time of the gate node.
 
 Input capacitance
-  The extracted layout adds, at the input nodes, ANT 59 fF (of which 32 fF lies across the closed series device to RX), RX 46 fF in the switch and 65 fF at the LNA's input plate, and X 244 fF, 112 fF of it the input MIM's bottom plate. Nothing is drawn under the input MIM. The drawn LNA adds 943 fF of wiring in all and costs 0.6 dB of S11 at tt, from -10.39 dB on the schematic to -9.83 dB extracted. The input capacitor is 15 pF in 16 units, so that its series reactance stays near 4 ohm in the match.
+  The merged extraction adds, at the input nodes, ANT 70 fF (of which 39 fF lies across the closed series device to RX), RX 59 fF in the switch and 66 fF at the LNA's input plate, and X 290 fF, 115 fF of it to VSS, mostly the input MIM's bottom plate. Nothing is drawn under the input MIM. The drawn LNA adds 1,142 fF of wiring in all. At tt the drawn switch and LNA cost 1.8 dB of S11, from -9.73 dB on the schematic to -7.90 dB extracted, because the input then looks like about 73 ohm in parallel with 0.84 pF (ss_cold, RC extraction), where the capacitance sets the best S11 that any real part could give. The input capacitor is 15 pF in 16 units, so that its series reactance stays near 4 ohm in the match.
 
 Layout
 ------
@@ -408,6 +434,6 @@ Layout
 
 .. figure:: plots/layout_ortal_lna.png
 
-   LNA, 45,127 um2, from ``layout/ortal_lna.tcl``. The input MIM, M2's coupling capacitor and the RC loads take most of the area.
+   LNA, 45,288 um2, from ``layout/ortal_lna.tcl``. The input MIM, M2's coupling capacitor and the RC loads take most of the area.
 
-Both cells are DRC clean and match their schematics in LVS, and every part of their N+ lies within 2.44 um of a substrate tie.
+Both cells pass the kit's KLayout DRC as signoff runs it (the main deck on the front end and the back end with its recommended rules, and its extra rules, but no density rules) and match their schematics in LVS, and every part of their N+ lies within 2.44 um of a substrate tie. The kit's antenna deck, which signoff does not run, is clean on both (``make antenna``), with a P+ antenna diode on M2's gate, whose CGATE2 plates on Metal5 would otherwise put its antenna ratio near 292. Every supply and ground wire and via of the LNA is sized to the kit's current limits for 11 years at 105 C at ff_hot (15.4 mA), with VSS pins at the ground points of M2, RDEGEN and RRETURN joined on TopMetal1 and VDD on TopMetal1. Both cells are signed off on signoff's RC extraction, where the noise figure of the switch and LNA is 5.79 dB at ss_hot, against 5.27 dB on the merged capacitance-only extraction that the chain's transient benches use.

@@ -237,6 +237,9 @@ A via row shorted X to GATE_M2
 A bus over M3's gate made the noise figure worse
   Cause: GATE_M3 is more sensitive to capacitance than to resistance, and the bus added capacitance to OUT and to ground (0.01 dB worse, 0.2 dB less gain). Fix: a narrow run kept off the drain plate.
 
+New gate feeds broke M2.b twice
+  Cause: the new Metal2 of M2's gate plate met the generator's gate bars beside their 0.29 um via pads, which left a 0.125 um notch, and then came 0.209 um from a source or drain column's end. Fix: the plate joins each bar at the bar's 0.2 um body height, and the wide Metal2 starts clear of the column ends.
+
 T/R switch layout
 -----------------
 
