@@ -49,7 +49,7 @@ The project's own rows in the same run:
 | Switch and LNA gain on RC extraction, half the source EMF to LNA_OUT | 4 dB or more | 7.35 dB (ss_cold) | met |
 | Noise figure on RC extraction with 0.5 dB of margin (stretch) | 5.5 dB or less | 5.79 dB (ss_hot) | missed, listed in `signoff/pending` |
 
-The noise figure on RC extraction is 4.94 dB at tt, 4.62 dB at ss_cold, 4.13 dB at ff_cold and 5.29 dB at ff_hot. The 4 dB floor on the switch and LNA gain is what the chain's 10 dB needs when the mixer gives the 6 dB that the plan allots it.
+The noise figure on RC extraction is 4.94 dB at tt, 4.62 dB at ss_cold, 4.13 dB at ff_cold and 5.29 dB at ff_hot. The 4 dB floor on the switch and LNA gain is what the chain's 10 dB needs when the mixer gives the 6 dB of its gain budget.
 
 For information: the noise figure under mismatch is 4.70 dB (mean plus three sigma of 10 fixed-seed samples at tt), and the switch and LNA gain has a sigma of 0.15 dB. With the tone off, the 2 MHz bin is 0.74% of its tone-on value at tt (0.167 mV against 22.65 mV, tests/test_receive_silent.tcl in the same run). `make tone-off-cold` gave 0.49% at ss_cold on commit b423f1e, before the changes of this release, and was not run again.
 
