@@ -82,7 +82,7 @@ crossings: netlist cosim
 
 # RECEIVE ON RC EXTRACTION
 # The switch and LNA finger by finger with wire resistance make a receive run
-# cost well over 20 CPU minutes, so it runs outside CI, at tt and ss_cold side
+# cost more than 90 CPU minutes, so it runs outside CI, at tt and ss_cold side
 # by side in folders of their own, and the README records its gain beside
 # the merged extraction's.
 .PHONY: receive-rc

@@ -53,11 +53,11 @@ The noise figure on RC extraction is 4.94 dB at tt, 4.62 dB at ss_cold, 4.13 dB 
 
 For information: the noise figure under mismatch is 4.70 dB (mean plus three sigma of 10 fixed-seed samples at tt), and the switch and LNA gain has a sigma of 0.15 dB. With the tone off, the 2 MHz bin is 0.74% of its tone-on value at tt (0.167 mV against 22.65 mV, tests/test_receive_silent.tcl in the same run). `make tone-off-cold` gave 0.49% at ss_cold on commit b423f1e, before the changes of this release, and was not run again.
 
-The receive bench on RC extraction (`make receive-rc`, outside CI, on the sources of commit efc73a2) gives the conversion gain with the switch and LNA finger by finger with wire resistance:
+The receive bench on RC extraction (`make receive-rc`, outside CI, on the sources of commit efc73a2) was meant to give the conversion gain with the switch and LNA finger by finger with wire resistance. Neither corner finished within the bench's 90 minutes, which now stand at 240 for the next run, so no RC figure is recorded:
 
 | Corner | Merged extraction (CI run) | RC extraction |
 |---|---|---|
-| tt | 17.10 dB | not finished after 70 CPU minutes when this table was written |
+| tt | 17.10 dB | not finished: ngspice had not ended after signoff's 90 minutes |
 | ss_cold | 15.56 dB | not finished: ngspice had not ended after signoff's 90 minutes |
 
 The switch and LNA lose 0.67 dB of gain from the merged to the RC extraction at tt and 0.61 dB at ss_cold in the noise bench (8.79 against 8.13 dB, and 7.96 against 7.35 dB), so the chain on RC extraction should keep more than 14 dB at ss_cold against the 10 dB row, but that figure is an estimate, not a run.
@@ -112,7 +112,7 @@ Everything still open is listed, with its reason, in `signoff/pending`.
 | `make test` | runs the project's own tests (`tests/run.tcl`) and `signoff run` on every configuration in `signoff/` |
 | `make crossings` | runs match, noise, startup, wakeup and receive at tt and the four crossings, outside CI (results in `doc/crossings.rst`) |
 | `make tone-off-cold` | the tone-off pair of receive runs at ss_cold, outside CI |
-| `make receive-rc` | the receive bench on `signoff/ortal_rc.toml`, the switch and LNA on signoff's RC extraction, at tt and ss_cold side by side, outside CI (about an hour of CPU each) |
+| `make receive-rc` | the receive bench on `signoff/ortal_rc.toml`, the switch and LNA on signoff's RC extraction, at tt and ss_cold side by side, outside CI (more than 90 CPU minutes each) |
 | `make antenna` | the kit's antenna deck on each drawn cell, outside CI, with `$PYTHON_EXE` (default `/opt/eda/bin/python3`, which has the klayout module) |
 | `make fault-model` | the model bench at tt on a copy with the planted mixer fault and on the project, side by side, outside CI (about 20 CPU min) |
 | `make datasheet-figures` | the chain noise estimate at tt and the switch's compression at every corner, outside CI |
@@ -175,6 +175,6 @@ These are the wall times of single runs inside the CI run of commit efc73a2, tak
 | model at tt: compression steps, fits, the model and the receive chain | 11 | 17.0 (1019 s); 15.7 at ss_cold |
 | `signoff run signoff/ortal_rc.toml`, match and noise on RC extraction at five corners | 3 | 0.5 of wall time for all ten runs |
 | `signoff run signoff/ortal_lna.toml`, DRC, LVS, RC extraction and lna_match at five corners | | 0.6 of wall time |
-| receive at tt on RC extraction (`make receive-rc`, outside CI) | more than 20 | more than 70 at tt; ss_cold passed the 90 minutes that signoff allows |
+| receive at tt on RC extraction (`make receive-rc`, outside CI) | more than 20 | more than 90 at tt and at ss_cold, where neither run finished |
 
-The whole CI run (`.ci/run` on a clean clone of efc73a2 with an empty HOME) took 28.5 min of wall time and 119.9 CPU min (user and system time of every process it started): the build with both layouts and the model, the project's 238 tests with the tone-off pair of receive runs at tt, and `signoff run` on the five configurations (the chain's spec checks took 1,272 s of wall time, most of it the model bench's five corners in parallel). On a 2-core machine the same work would take about 65 min of wall time (half the CPU time, since the model bench's five corners then run in three rounds), within the 120 minutes that a CI run may take.
+The whole CI run (`.ci/run` on a clean clone of efc73a2 with an empty HOME) took 28.5 min of wall time and 119.9 CPU min (user and system time of every process it started): the build with both layouts and the model, the project's 238 tests with the tone-off pair of receive runs at tt, and `signoff run` on the five configurations (the chain's spec checks took 1,272 s of wall time, most of it the model bench's five corners in parallel). A second CI run, on a clean clone of commit 9950220, whose sources differ from efc73a2 only in documents and the pending list, was green with the same figures and took 24.8 min of wall time and 108.8 CPU min with the machine otherwise idle. On a 2-core machine the same work would take about 65 min of wall time (half the CPU time, since the model bench's five corners then run in three rounds), within the 120 minutes that a CI run may take.
