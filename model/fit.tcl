@@ -70,16 +70,8 @@ proc compression_db {inputs outputs} {
     fit_positive_number "compression_db input" $input
     fit_positive_number "compression_db output" $output
   }
-  set lowest 0
-  set highest 0
-  for {set index 1} {$index < [llength $inputs]} {incr index} {
-    if {[lindex $inputs $index] < [lindex $inputs $lowest]} {
-      set lowest $index
-    }
-    if {[lindex $inputs $index] > [lindex $inputs $highest]} {
-      set highest $index
-    }
-  }
+  set lowest [lsearch -exact -real $inputs [tcl::mathfunc::min {*}$inputs]]
+  set highest [lsearch -exact -real $inputs [tcl::mathfunc::max {*}$inputs]]
   set low_gain [expr {double([lindex $outputs $lowest]) / [lindex $inputs $lowest]}]
   set high_gain [expr {double([lindex $outputs $highest]) / [lindex $inputs $highest]}]
   return [expr {20.0 * log10($low_gain / $high_gain)}]
@@ -113,12 +105,7 @@ proc top_step {sources inputs outputs ceiling {compression_db 0.5}} {
   fit_positive_number "top_step ceiling" $ceiling
   lassign [fit_cubic $inputs $outputs] a1 a3
 
-  set highest 0
-  for {set index 1} {$index < [llength $inputs]} {incr index} {
-    if {[lindex $inputs $index] > [lindex $inputs $highest]} {
-      set highest $index
-    }
-  }
+  set highest [lsearch -exact -real $inputs [tcl::mathfunc::max {*}$inputs]]
   set source_per_input [expr {double([lindex $sources $highest]) / [lindex $inputs $highest]}]
   if {$ceiling <= [lindex $sources $highest]} {
     error "top_step: the ceiling $ceiling is not above the highest lower step"
