@@ -5,7 +5,9 @@ module sequencer_reset;
 
   localparam real PERIOD          = 31.25;
   localparam int  VALUES          = 4;  // 0, 1, X, Z
-  localparam int  CASES           = VALUES * VALUES * VALUES;
+  localparam int  STARTS          = VALUES * VALUES * VALUES;
+  localparam int  HELD            = STARTS;      // ENABLE low from time zero
+  localparam int  CASES           = STARTS + 1;
   localparam int  OUTPUTS         = 7;
   localparam int  RESET_CYCLES    = 4;
   localparam int  DISABLED_CYCLES = 8;
@@ -23,11 +25,14 @@ module sequencer_reset;
   // INPUTS
   // Each case starts its clock, RST_N and ENABLE at its own values, and the
   // common clock takes over once RST_N has been held low.
+  // The last case has its stopped clock and its low ENABLE from their
+  // declarations, so ENABLE gives the sequencer no edge at all, and its RST_N
+  // falls from X just after time zero.
   logic             clock;
   logic             clock_common;
-  logic [CASES-1:0] clock_start;
+  logic [CASES-1:0] clock_start = {1'b0, {STARTS{1'bx}}};
   logic [CASES-1:0] rst_n;
-  logic [CASES-1:0] enable;
+  logic [CASES-1:0] enable      = {1'b0, {STARTS{1'bx}}};
   wire  [CASES-1:0] clk = clock_common ? {CASES{clock}} : clock_start;
 
   wire [CASES*OUTPUTS-1:0] outputs;
@@ -64,6 +69,12 @@ module sequencer_reset;
     endcase
   endfunction
 
+  function automatic string case_name(input int index);
+    if (index == HELD) return "ENABLE low from time zero";
+    return $sformatf("clk %b, RST_N %b, ENABLE %b first", value_of(index % VALUES),
+                     value_of(index / VALUES % VALUES), value_of(index / (VALUES * VALUES)));
+  endfunction
+
   task automatic count_unknown(input string step);
     logic bit_value;
     samples++;
@@ -72,10 +83,8 @@ module sequencer_reset;
         bit_value = outputs[index*OUTPUTS + output_index];
         if ($isunknown(bit_value)) begin
           unknown_outputs++;
-          $display("FAIL %s: %s is %b (clk %b, RST_N %b, ENABLE %b first)", step,
-                   output_name(output_index), bit_value,
-                   value_of(index % VALUES), value_of(index / VALUES % VALUES),
-                   value_of(index / (VALUES * VALUES)));
+          $display("FAIL %s: %s is %b (%s)", step, output_name(output_index), bit_value,
+                   case_name(index));
         end
       end
   endtask
@@ -100,9 +109,12 @@ module sequencer_reset;
     clock_common    = 1'b0;
 
     // STARTING VALUES
-    // Every input is X at time 0 and takes its starting value 1 ns later.
-    #1.0;
-    for (int index = 0; index < CASES; index++) begin
+    // The other cases' inputs are X at time 0 and take their starting values
+    // 1 ns later.
+    #0.1;
+    rst_n[HELD] = 1'b0;
+    #0.9;
+    for (int index = 0; index < STARTS; index++) begin
       clock_start[index] = value_of(index % VALUES);
       rst_n[index]       = value_of(index / VALUES % VALUES);
       enable[index]      = value_of(index / (VALUES * VALUES));
@@ -113,6 +125,13 @@ module sequencer_reset;
     rst_n = '0;
     #20.0;
     count_unknown("reset held with the clock still");
+
+    // RESET PULSED, CLOCK STILL
+    rst_n = '1;
+    #1.0;
+    rst_n = '0;
+    #1.0;
+    count_unknown("RST_N pulsed with the clock still");
 
     // RESET HELD, CLOCK RUNNING
     @(negedge clock);
