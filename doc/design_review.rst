@@ -270,3 +270,8 @@ Every row was met in CI and every configuration ended SIGNOFF PASS when the draw
      - low
      - Every figure of the datasheet is taken again from its run, which it names.
      - The datasheet.
+   * - V12
+     - With ENABLE low from time zero and the clock stopped, RST_N left all seven outputs unknown in Icarus.
+     - low
+     - The clear is computed in an always_comb.
+     - The reset test's case with ENABLE low from time zero.

@@ -102,6 +102,12 @@ The settling finder took a missing value for a pass
 The second wake-up read the LO buffer's sleep current as missing
   Cause: the LO buffer asleep drew -0.4 nA in the transient, under the sentinel test of zero. Fix: only the -1 A sentinel counts as missing.
 
+Sequencer
+---------
+
+RST_N cleared nothing in Icarus while ENABLE had been low since time zero
+  Cause: the clear (``clear_n = rst_n & enable``) was a continuous assignment, which Icarus settles to 0 at time zero before the three register processes wait on its falling edge. ENABLE then held it at 0, so no later edge of RST_N reached them and they cleared only at a clock edge. With the clock stopped, all seven outputs stayed unknown. The reset test had missed it because each of its 64 cases took its inputs from X to their starting values 1 ns after time zero, which gives the clear a falling edge. Flip-flops in silicon clear by level, so the chip was not affected. The reset test now has a case with its clock and ENABLE low from their declarations and RST_N falling at 0.1 ns, then pulsed high for 1 ns with the clock still, which gave 14 unknown outputs (7 at each of its two checks with the clock still). Fix, at the first attempt: the clear is computed in an ``always_comb``, which runs once at time zero after the register processes have started. Two asynchronous edges in one sensitivity list were not used, because Yosys's slang front end refuses that form ("condition cannot be matched to any signal from the event list"). With the fix the reset test gives 0 unknown outputs and the self-checking bench 0 failed checks. The OpenROAD flow gives 0 violations, 14.16 ns of setup slack and 0.122 ns of hold slack, and acceptance at tt 0.844 us and 0.033 uA (switch and LNA extracted with fingers merged), each as before (``signoff sim`` runs of the changed sources on 2026-12-26).
+
 LNA layout
 ----------
 

@@ -32,9 +32,12 @@ module ortal_sequencer #(
 
   // ASYNCHRONOUS CLEAR
   // Sleep must not wait for the clock, which may already be stopped, so
-  // either input low clears every register at once.
+  // either input low clears every register at once. It is an always_comb
+  // and not an assign, because an always_comb runs once at time zero after
+  // the registers wait on its edge. An assign can settle before them, and
+  // the registers then stay unknown while ENABLE is low from time zero.
   logic clear_n;
-  assign clear_n = rst_n & enable;
+  always_comb clear_n = rst_n & enable;
 
   // RELEASE SYNCHRONISER
   logic [1:0] release_sync;

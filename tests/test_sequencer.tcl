@@ -2,9 +2,12 @@
 # Both RTL benches run on copies of the sequencer under build/tests, with the
 # planted fault applied as signoff applies it, and with changes whose effect
 # is known. The reset test's counts are exact: with ready left out of the
-# clear, ready is unknown in all 64 cases at the check with the clock still
-# and at 4 + 8 clocks after it (832), and an rx_en that is unknown until the
-# switch step is unknown at the first 24 of the 40 clocks with ENABLE high (1536).
+# clear, ready is unknown in all 65 cases at the two checks with the clock
+# still and at 4 + 8 clocks after them (910), an rx_en that is unknown until
+# the switch step is unknown at the first 24 of the 40 clocks with ENABLE high
+# (1560), and a clear by continuous assignment leaves the 7 outputs of the
+# case with ENABLE low from time zero unknown at the two checks with the
+# clock still (14).
 set sequencer_patch [file join $root tests faults sequencer_clear_reset_only.patch]
 
 # Copies the sequencer and its benches into build/tests/NAME and replaces
@@ -84,14 +87,21 @@ set folder [sequencer_copy sequencer_ready_not_cleared {
 }]
 lassign [sequencer_run $folder sequencer_reset] status output
 set value [figure $output unknown_outputs]
-check sequencer_reset_ready_not_cleared [expr {$status == 0 && $value ne "" && $value == 832}] "status=$status unknown_outputs='$value', expected 832"
+check sequencer_reset_ready_not_cleared [expr {$status == 0 && $value ne "" && $value == 910}] "status=$status unknown_outputs='$value', expected 910"
 
 set folder [sequencer_copy sequencer_rx_unknown {
   "rx_en            <= state >= SWITCH;" "rx_en            <= state >= SWITCH ? 1'b1 : 1'bx;"
 }]
 lassign [sequencer_run $folder sequencer_reset] status output
 set value [figure $output unknown_outputs]
-check sequencer_reset_rx_unknown [expr {$status == 0 && $value ne "" && $value == 1536}] "status=$status unknown_outputs='$value', expected 1536"
+check sequencer_reset_rx_unknown [expr {$status == 0 && $value ne "" && $value == 1560}] "status=$status unknown_outputs='$value', expected 1560"
+
+set folder [sequencer_copy sequencer_clear_assigned {
+  "always_comb clear_n = rst_n & enable;" "assign clear_n = rst_n & enable;"
+}]
+lassign [sequencer_run $folder sequencer_reset] status output
+set value [figure $output unknown_outputs]
+check sequencer_reset_clear_assigned [expr {$status == 0 && $value ne "" && $value == 14}] "status=$status unknown_outputs='$value', expected 14"
 
 # GARBLED AND MISSING RTL
 # Neither bench may exit 0 or print its figure.

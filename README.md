@@ -150,7 +150,7 @@ The benches in `tb/` are plain ngspice decks:
 | rules | command: `layout/rules.tcl` on the built GDS | lub_worst_um, wide_metal_errors | ortal_trsw, ortal_lna |
 | model | command: `tb/model.tcl` runs `compression_rf` (switch and LNA in ortal_rx, LO static, tone at -40, -20, -17 and -15 dBm and one top step), `compression_mixer` (LO buffer and mixer fed by ortal_bias, through the LNA's load resistor, 30 and 60 mV and one top step), where each top step is where the cubic through the lower steps predicts 0.5 dB of compression, fits a gain and a cubic to the input stage (half the EMF to ANT), the switch (ANT to RX), the LNA and the mixer, runs `model_tones` (the Verilog-A model, one tone for the gain and two for IIP3) and `receive` on transistors | iip3_dbm, gain_error_db, and each block's fit and top-step compression | ortal |
 | sequencer_tb | command: Icarus, self-checking bench of the sequencer around a model of the blocks' enables and settling | failures | ortal, no corners |
-| sequencer_reset | command: Icarus, 64 copies of the sequencer with their inputs at 0, 1, X and Z through reset | unknown_outputs | ortal, no corners |
+| sequencer_reset | command: Icarus, 65 copies of the sequencer through reset and a pulse of RST_N with the clock still, 64 with their inputs starting at 0, 1, X and Z and one with the clock and ENABLE low from time zero | unknown_outputs | ortal, no corners |
 | sequencer_flow | command: `flow/run.tcl`, the kit's stock OpenROAD flow on the sequencer at the slow and fast corners with a 5% derate | violations, setup_slack_ns, hold_slack_ns | ortal, no corners |
 | chain_noise | switch, LNA and mixer with the mixer's switches held static, .noise at LNA_OUT and at the IF | chain noise figure estimate and the mixer's lines | ortal, read by no row, so `signoff run` does not run it (`make datasheet-figures`) |
 | switch_compression | switch alone, RX and TX in 50 ohm, tone stepped from -10 to +14 dBm | gain and compression at each step | ortal_trsw, read by no row (`make datasheet-figures`) |
