@@ -177,4 +177,4 @@ These are the wall times of single runs inside the CI run of commit efc73a2, tak
 | `signoff run signoff/ortal_lna.toml`, DRC, LVS, RC extraction and lna_match at five corners | | 0.6 of wall time |
 | receive at tt on RC extraction (`make receive-rc`, outside CI) | more than 20 | more than 90 at tt and at ss_cold, where neither run finished |
 
-The whole CI run (`.ci/run` on a clean clone of efc73a2 with an empty HOME) took 28.5 min of wall time and 119.9 CPU min (user and system time of every process it started): the build with both layouts and the model, the project's 238 tests with the tone-off pair of receive runs at tt, and `signoff run` on the five configurations (the chain's spec checks took 1,272 s of wall time, most of it the model bench's five corners in parallel). Two later CI runs on clean clones gave the same figures: commit 9950220, whose sources differ from efc73a2 only in documents and the pending list, took 24.8 min of wall time and 108.8 CPU min, and commit a188065, which also simplifies how the compression fits find their lowest and highest steps, took 21.2 min and 94.8 CPU min, both with the machine otherwise idle. On a 2-core machine the same work would take about 65 min of wall time (half the CPU time, since the model bench's five corners then run in three rounds), within the 120 minutes that a CI run may take.
+The whole CI run (`.ci/run` on a clean clone of efc73a2 with an empty HOME) took 28.5 min of wall time and 119.9 CPU min (user and system time of every process it started): the build with both layouts and the model, the project's 238 tests with the tone-off pair of receive runs at tt, and `signoff run` on the five configurations (the chain's spec checks took 1,272 s of wall time, most of it the model bench's five corners in parallel). Three later CI runs on clean clones gave the same figures: commit 9950220, whose sources differ from efc73a2 only in documents and the pending list, took 24.8 min of wall time and 108.8 CPU min, and commit a188065, which also simplifies how the compression fits find their lowest and highest steps, took 21.2 min and 94.8 CPU min, both with the machine otherwise idle. The last, of commit 61d9c4b, which computes the sequencer's clear in an `always_comb` and gives the reset test a case with ENABLE low from time zero, gave the same figures with 239 tests in 27.1 min of wall time and 118.0 CPU min, all five configurations SIGNOFF PASS. On a 2-core machine the same work would take about 65 min of wall time (half the CPU time, since the model bench's five corners then run in three rounds), within the 120 minutes that a CI run may take.
