@@ -204,7 +204,7 @@ Review of the plan for the drawn core
 Review of the signed-off specification
 --------------------------------------
 
-Every row was met in CI and every configuration ended SIGNOFF PASS when the drawn core, its extraction, the benches, the sign-off set-up, the model, the logic and the datasheet were read again, with single-corner runs of scratch copies to settle each case. The review found the signed-off figures of the drawn switch and LNA better than their layout.
+Every row was met in CI and every configuration ended SIGNOFF PASS when the drawn core, its extraction, the benches, the sign-off set-up, the model, the logic and the datasheet were read again, with single-corner runs of scratch copies to settle each case. The review found the signed-off figures of the drawn switch and LNA better than their layout. Case V12 was found later, in the sequencer's RTL alone.
 
 .. list-table::
    :header-rows: 1

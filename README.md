@@ -163,18 +163,20 @@ Design notes are in `doc/design_review.rst` (the reviews and what covers each fa
 
 ## CPU time
 
-These are the wall times of single runs inside the CI run of commit efc73a2, taken from the times of their run folders' files. Each ngspice run has one thread, so on an idle core its CPU time is about its wall time, but two `make receive-rc` runs shared the machine with that CI run, so the times are upper bounds.
+These are the wall times of single runs inside the CI run of commit 61d9c4b, taken from the times of their run folders' files. Each ngspice run has one thread and the machine was otherwise idle, so its CPU time is about its wall time.
 
 | Run | Plan (CPU min each) | Measured (min each) |
 |---|---|---|
-| receive at tt, one IF period with the LO running, switch and LNA extracted with fingers merged | 4.5 | 5.0 (300 s); 4.5 at ss_cold |
-| wakeup at tt, two wake-ups | 0.7 | 0.6 |
-| acceptance at tt, abort and two wake-ups | 0.7 | 1.3 |
+| receive at tt, one IF period with the LO running, switch and LNA extracted with fingers merged | 4.5 | 4.4 (263 s); 3.7 at ss_cold |
+| wakeup at tt, two wake-ups | 0.7 | 0.8 |
+| acceptance at tt, abort and two wake-ups | 0.7 | 0.8 |
 | match and noise, each run | 0.1 | under 0.05 |
 | startup at tt | 0.1 | 0.1 |
-| model at tt: compression steps, fits, the model and the receive chain | 11 | 17.0 (1019 s); 15.7 at ss_cold |
-| `signoff run signoff/ortal_rc.toml`, match and noise on RC extraction at five corners | 3 | 0.5 of wall time for all ten runs |
-| `signoff run signoff/ortal_lna.toml`, DRC, LVS, RC extraction and lna_match at five corners | | 0.6 of wall time |
-| receive at tt on RC extraction (`make receive-rc`, outside CI) | more than 20 | more than 90 at tt and at ss_cold, where neither run finished |
+| model at tt: compression steps, fits, the model and the receive chain | 11 | 15.7 (939 s); 13.5 at ss_cold |
+| sequencer_tb and sequencer_reset, Icarus | | under 0.01 each (0.3 s and 0.1 s) |
+| sequencer_flow, the OpenROAD flow on two cores | | 1.3 of wall time |
+| `signoff run signoff/ortal_rc.toml`, match and noise on RC extraction at five corners | 3 | 0.6 of wall time for all ten runs |
+| `signoff run signoff/ortal_lna.toml`, DRC, LVS, RC extraction and lna_match at five corners | | 0.3 of wall time |
+| receive at tt on RC extraction (`make receive-rc`, outside CI, on the sources of efc73a2) | more than 20 | more than 90 at tt and at ss_cold, where neither run finished |
 
-The whole CI run (`.ci/run` on a clean clone of efc73a2 with an empty HOME) took 28.5 min of wall time and 119.9 CPU min (user and system time of every process it started): the build with both layouts and the model, the project's 238 tests with the tone-off pair of receive runs at tt, and `signoff run` on the five configurations (the chain's spec checks took 1,272 s of wall time, most of it the model bench's five corners in parallel). Three later CI runs on clean clones gave the same figures: commit 9950220, whose sources differ from efc73a2 only in documents and the pending list, took 24.8 min of wall time and 108.8 CPU min, and commit a188065, which also simplifies how the compression fits find their lowest and highest steps, took 21.2 min and 94.8 CPU min, both with the machine otherwise idle. The last, of commit 61d9c4b, which computes the sequencer's clear in an `always_comb` and gives the reset test a case with ENABLE low from time zero, gave the same figures with 239 tests in 27.1 min of wall time and 118.0 CPU min, all five configurations SIGNOFF PASS. On a 2-core machine the same work would take about 65 min of wall time (half the CPU time, since the model bench's five corners then run in three rounds), within the 120 minutes that a CI run may take.
+The whole CI run (`.ci/run` on a clean clone of 61d9c4b with an empty HOME) took 27.1 min of wall time and 118.0 CPU min (user and system time of every process it started): the build with both layouts and the model, the project's 239 tests with the tone-off pair of receive runs at tt, and `signoff run` on the five configurations (the chain's spec checks took 1,213 s of wall time, most of it the model bench's five corners in parallel). Its figures equal those of the runs of efc73a2 (28.5 min, 119.9 CPU min, with two `make receive-rc` runs sharing the machine), 9950220 (24.8 min, 108.8 CPU min) and a188065 (21.2 min, 94.8 CPU min). The new test of the sequencer, one more Icarus run of the reset test, took 0.24 s when timed alone, and the reset test itself 0.1 s in that run. On a 2-core machine the same work would take about 65 min of wall time (half the CPU time, since the model bench's five corners then run in three rounds), within the 120 minutes that a CI run may take.
